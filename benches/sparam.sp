@@ -1,0 +1,51 @@
+* sparam: gain and s11 into the mixer load, then rollett k of the two-port
+.include benches/board.sp
+.include circuits/spiral.sp
+.include circuits/lna_core.sp
+.include circuits/lna.sp
+
+vdd vdd 0 {vdd}
+ven drive 0 {vdd}
+xen drive en board_enable
+
+* amplifier into the mixer load
+vsig emf 0 dc 0 ac 1
+xport emf rf_in board_port
+xlg rf_in pad_in board_lg
+xiref iref 0 board_iref
+xdut pad_in out iref en vdd 0 lna
+xmix out 0 board_mixer
+
+* second copy as a two-port, port 2 in place of the mixer
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
+xlg2 p1 pad2 board_lg
+xiref2 iref2 0 board_iref
+xdut2 pad2 p2 iref2 en vdd 0 lna
+
+.control
+set num_threads=1
+op
+let idd_ua = -i(vdd)*1e6/2
+let gate_v = v(xdut.xcore.gate)
+echo "idd_ua = $&idd_ua"
+echo "gate_v = $&gate_v"
+
+* gain and match with the real load
+ac lin 27 902e6 928e6
+let s11_db = db(2*v(rf_in) - 1)
+meas ac s11_max_db max s11_db
+let gain = db(v(out)/v(rf_in))
+meas ac gain_db find gain at=915e6
+let gain_pad = db(v(out)/v(pad_in))
+meas ac gain_pad_db find gain_pad at=915e6
+
+* stability of the two-port
+sp dec 400 10e6 6e9
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
+meas sp k_min min k
+let k_min_mhz = real(frequency[vecmin(k)])/1e6
+echo "k_min_mhz = $&k_min_mhz"
+.endc
+.end

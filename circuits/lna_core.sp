@@ -1,0 +1,6 @@
+.subckt lna_core pad src tank out iref en vdd vss
+xin pad gate src x vss lna_input
+xcas tank x vcas vss lna_cascode
+xload tank out vdd vss lna_load
+xbias iref en gate vcas vdd vss lna_bias
+.ends lna_core

@@ -1,0 +1,42 @@
+.subckt lna_input pad gate src drain vss
+
+* dc block, 8 x ctot
+xcin1 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcin2 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcin3 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcin4 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* added gate-source cap, under 35% of ctot
+xcex gate src sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* m1, 44 fingers of 5.5/0.3 at about 10 ua each, gm/id near 19
+* source shared in the middle of each pair to keep src light
+xm1_01 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_02 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_03 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_04 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_05 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_06 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_07 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_08 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_09 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_10 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_11 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_12 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_13 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_14 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_15 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_16 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_17 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_18 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_19 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_20 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_21 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+xm1_22 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+
+* wiring estimates
+cw_pad pad vss 15f
+cw_gate gate vss 10f
+cw_src src vss 8f
+cw_drain drain vss 8f
+.ends lna_input
