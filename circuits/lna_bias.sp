@@ -1,18 +1,89 @@
 .subckt lna_bias iref en gate vcas vdd vss
 
-* cascode replica, one finger of m2
-xmc iref iref vg vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* input replica, one finger of m1
-xmr vg vg vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.3 nf=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
+* replica mirror
+* mc is a self-biased cascode rather than a diode on iref. a diode stack puts the iref pin
+* at 1.61 v at ss_cold, while this one holds it at vgs of mr plus the 0.4 v across rshift.
+* vcas sits 0.4 v above vg, so m1 and mr both see about 0.35 v of vds
+xrshift iref vg vss sky130_fd_pr__res_high_po w=0.35 l=40
+* one finger of m2
+xmc vg iref replica vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* one finger of m1, ratio 44
+xmr replica vg vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.3 nf=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
 
 * cascode bias filter
 xrcas iref vcas vss sky130_fd_pr__res_high_po w=1 l=30
 
-* feed to the gate
-xrfeed vg gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
+* feed to the gate, 100 kohm
+xrfeed vg gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
 
-* decoupling
+* decoupling, 0.8 pf each
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* enable buffer
+xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_en_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xinv_buf_n enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_buf_p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* power-down switches, the iref one sinks the 10 ua reference at under 12 mv
+xoff_vg vg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vcas vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_iref iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* one-shot timing
+* 300 kohm and 2 pf give a pulse of 330 ns at tt, 240 to 480 ns over the corners.
+* the precharge window uses the same resistor type with a quarter of the capacitance,
+* so the two track. reset switches empty both capacitors in power-down
+xrtime enbuf ramp vss sky130_fd_pr__res_high_po w=0.35 l=300
+xctime ramp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xreset ramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrprecharge enbuf pramp vss sky130_fd_pr__res_high_po w=0.35 l=230
+xcprecharge pramp vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xpreset pramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ramp detectors, long channel to limit crossbar current on the slow ramps
+xlate_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlate_p late ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xdone_n done late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdone_p done late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xearly_n early pramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xearly_p early pramp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* bypass control, high in power-down and during the pulse
+xbyp_n1 bypass enbuf byp_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbyp_n2 byp_stack done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbyp_p1 bypass enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbyp_p2 bypass done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbypass_inv_n bypass_b bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbypass_inv_p bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* precharge control, low while enabled and early is high
+xpre_n1 precharge_b enbuf pre_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpre_n2 pre_stack early vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpre_p1 precharge_b enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpre_p2 precharge_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* rfeed bypass
+* a transmission gate, because a lone nfet with 0.9 v of gate drive is near cut-off at ss_cold.
+* the pfet at twice the width also halves the step that charge injection leaves on the gate
+* (0.3 mv at tt)
+xbypass_n vg bypass gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypass_p vg bypass_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* precharge of vg and the gate
+* sized to overshoot slightly at ss_cold. the replica pulls an overshoot back within tens of ns,
+* while an undershoot is only made up at 10 ua. vcas has no precharge, since the reference fills
+* it in about 100 ns without overshoot and any excess would drain into vg through rshift
+xcharge_vg vg precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wiring estimates
+cw_vg vg vss 5f
+cw_iref iref vss 10f
+cw_ramp ramp vss 3f
+cw_pramp pramp vss 3f
+cw_enb enb vss 3f
+cw_enbuf enbuf vss 3f
+cw_bypass bypass vss 2f
+cw_precharge precharge_b vss 2f
 .ends lna_bias
