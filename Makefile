@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
 
-.PHONY: all setup function test noise-figure-tests signoff gmid p1db sparam noise enable powerdown clean
+.PHONY: all setup function test noise-figure-tests signoff gmid p1db crossings plots sparam noise enable powerdown clean
 
 all: setup function
 
@@ -25,6 +25,23 @@ gmid:
 
 p1db:
 	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0
+
+CROSSINGS = ff_low_supply_hot ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot
+CROSSING_BENCHES = sparam noise enable powerdown function
+
+crossings:
+	mkdir -p build
+	: > build/crossings.txt
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench $$corner:" >> build/crossings.txt || exit 1; \
+	done; done
+	cat build/crossings.txt
+
+plots:
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do for bench in sparam noise enable; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 > /dev/null || exit 1; \
+	done; done
+	$(PYTHON) doc/plots.py
 
 sparam noise enable powerdown:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0

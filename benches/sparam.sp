@@ -40,6 +40,12 @@ meas ac gain_db find gain at=915e6
 let gain_pad = db(v(out)/v(pad_in))
 meas ac gain_pad_db find gain_pad at=915e6
 
+* curves for the datasheet
+ac lin 201 500e6 1500e6
+let s11_db = db(2*v(rf_in) - 1)
+let gain = db(v(out)/v(rf_in))
+wrdata sparam_wide.dat s11_db gain
+
 * stability of the two-port
 sp dec 400 10e6 6e9
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
@@ -47,5 +53,6 @@ let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
 meas sp k_min min k
 let k_min_mhz = real(frequency[vecmin(k)])/1e6
 echo "k_min_mhz = $&k_min_mhz"
+wrdata stability.dat k
 .endc
 .end

@@ -1,6 +1,7 @@
 .subckt lna_cascode drain x vcas vss
 
-* m2, 44 fingers of 3/0.15, drain shared in the middle
+* m2, 44 fingers of 3/0.15: gm/id 17, gm 7.6 ms, cgd 32 ff on the tank (make gmid)
+* drain shared in the middle of each pair
 xm2_01 drain vcas x vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=1.16 ps=7.16
 xm2_02 drain vcas x vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=1.16 ps=7.16
 xm2_03 drain vcas x vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=1.16 ps=7.16

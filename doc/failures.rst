@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each entry records a failure met while designing, its cause and the fix. Figures are from the schematic at the corner named.
+
+Input real part too low in the sparam bench
+-------------------------------------------
+
+The first sparam run gave S11 of -6 dB at tt with a real input of 19 ohm at rf_in. The .ac source carried the ``portnum`` and ``z0`` keys of an S-parameter port, and ngspice then adds its own 50 ohm in series with the board's port resistor. The .ac copy of the amplifier is now driven by a plain source, and a second copy with two port sources serves the .sp run.
+
+Input match short of 50 ohm with the planned degeneration
+---------------------------------------------------------
+
+With Ls at 4.2 nH the real part was 51 ohm at the gate but only 32 ohm at pad_in, and S11 reached -9.2 dB at 928 MHz at tt. M1's transconductance over Ctot came out lower than planned, and the pad capacitance divides the gate's real part by about 1.6. Ls was raised to 6.2 nH (71 ohm at the gate, 44 ohm at pad_in) and Lg lowered to 39 nH to cancel the remaining reactance.
+
+S-parameter vectors missing
+---------------------------
+
+The first .sp run gave no S_1_1 to S_2_2 vectors. A ``save`` list in the control block keeps ngspice from saving them. The sparam bench saves no node list.
+
+Feed resistor silent in .noise
+------------------------------
+
+The kit models the body of res_xhigh_po as a behavioural source, which makes no noise in .noise, so only its two 112 ohm heads appeared and Rfeed's 100 kohm was missing from the noise figure. The model also holds its value over temperature. The noise bench now takes the body-to-head resistance ratio from the signal across Rfeed in an .ac run (893 at tt) and adds the body's thermal noise as the head's noise scaled by that ratio, before the noise figure and the shares are computed.
+
+No reference headroom at ss_cold
+--------------------------------
+
+The first bias cell stacked MC as a diode on MR, which put the iref pin at 1.609 V with VDD at 1.62 V at ss_cold. MC's gate-source voltage with body effect (about 0.87 V) sat on MR's (0.74 V). MC is now a cascode self-biased through a 40 kohm res_high_po (Rshift), and the iref pin sits at 1.18 V at ss_cold.
+
+Start-up settle error of 17.7% at tt
+------------------------------------
+
+The first precharge window came from a skewed inverter on the pulse ramp and lasted 181 ns, because its threshold came out at 0.6 V. A vcas precharge pfet drove vcas to 1.61 V, and that charge drained into vg through Rshift, which held the gate 9 mV high at 1.5 us. The precharge window now has its own RC (about 70 ns), and vcas has no precharge, since the reference fills it in about 100 ns without overshoot.
+
+Start-up undershoot of 1.5% at tt
+---------------------------------
+
+A 1/0.5 precharge pfet left vg 60 mV low, and the reference makes up an undershoot at only 10 uA. The precharge pfet is now 4/0.5 and aims high, since the replica diode pulls an overshoot back within tens of ns.
+
+Start-up settle error of 6.2% at ss_cold
+----------------------------------------
+
+The precharge pfet was too weak at 1.62 V, and the nfet that bypasses Rfeed had only 0.88 V of gate drive, which left the gate 7 to 13 mV behind vg. The bypass is now a transmission gate, the precharge pfet is 4/0.5, and the pulse was lengthened from 250 to 330 ns. The error at ss_cold is now 0.14%.
+
+Supply current ringing in the enable bench
+------------------------------------------
+
+With trapezoidal integration at a 2 ns step, the supply current rang at 0.8 uA rms long after start-up. A run at a 20 ps step from the operating point showed no real oscillation. The enable bench uses Gear integration, and its figures change by under 0.005% at a 0.5 ns step.
