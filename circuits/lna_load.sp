@@ -1,6 +1,6 @@
 .subckt lna_load tank out vdd vss
 
-* de-q resistor across ld
+* de-q resistor across ld, 1.8 kohm, so the loaded tank q is near 2.6
 xrdq tank vdd vss sky130_fd_pr__res_high_po w=1 l=4.4
 
 * tuning cap
