@@ -38,8 +38,11 @@ crossings:
 	cat build/crossings.txt
 
 plots:
+	rm -rf build/plots
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do for bench in sparam noise enable; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 > /dev/null || exit 1; \
+	  mkdir -p build/plots/$$bench; \
+	  cp -r build/signoff/lna.sim.$$bench/spec/$$bench/$$corner build/plots/$$bench/$$corner || exit 1; \
 	done; done
 	$(PYTHON) doc/plots.py
 

@@ -11,13 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from noise_figure import read_spectra, noise_factor  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-RUNS = Path("build/signoff")
+RUNS = Path("build/plots")
 IMAGES = Path("doc/img")
 BAND = (902, 928)
 
 
 def run_folder(bench, corner):
-    folder = RUNS / f"lna.sim.{bench}" / "spec" / bench / corner
+    folder = RUNS / bench / corner
     if not folder.is_dir():
         sys.exit(f"plots: no run of {bench} at {corner} in {folder}, run make plots")
     return folder
