@@ -16,7 +16,7 @@ The plan was read against the specification by reviewers with no part in it, who
    * - DR-1
      - high
      - Start-up missed 2% at 1 us (about 1.2 us at ss_cold), because the 10 uA reference must first deliver 4 to 5 pC and the gate then trails vg through Rfeed for several time constants.
-     - A static CMOS one-shot (res_high_po and MIM, 330 ns at tt, 240 to 480 ns over corners and crossings) bypasses Rfeed with a transmission gate and precharges vg slightly high. Its capacitors are emptied in power-down.
+     - A static CMOS one-shot (res_high_po and MIM, 330 ns at tt, 240 to 480 ns over corners and crossings) bypasses Rfeed with a transmission gate and precharges vg slightly high. vcas is left to the reference, which fills it in about 100 ns, because a vcas precharge drained into vg and slowed the settle. The timing capacitors are emptied in power-down.
      - enable bench, startup row at every corner. Re-enable after a 2 us disable (reenable_error_pct) at every corner. Curves in doc/img/startup.png (make plots).
      - Met. Worst 0.60% at ss_hot, 0.14% at ss_cold. Re-enable 0.40% at tt.
    * - DR-2
