@@ -30,21 +30,13 @@ let ratio = mag(body/head)
 set body_ratio = $&ratio
 echo "rfeed_body_ratio = $body_ratio"
 
-* band
-noise v(out) vsig lin 27 902e6 928e6 1
+* band, and the curve for the datasheet around it
+noise v(out) vsig lin 401 700e6 1100e6 1
 setplot noise1
 let body_noise = $body_ratio * onoise_r.xdut.xcore.xbias.xrfeed.rend1^2
 let onoise_total = sqrt(onoise_spectrum^2 + body_noise)
 let inoise_total = inoise_spectrum * onoise_total / onoise_spectrum
 wrdata noise_band.dat inoise_total onoise_total
-
-* curve for the datasheet
-noise v(out) vsig lin 41 700e6 1100e6 1
-setplot noise3
-let body_noise = $body_ratio * onoise_r.xdut.xcore.xbias.xrfeed.rend1^2
-let onoise_total = sqrt(onoise_spectrum^2 + body_noise)
-let inoise_total = inoise_spectrum * onoise_total / onoise_spectrum
-wrdata noise_wide.dat inoise_total onoise_total
 
 * contributors
 noise v(out) vsig lin 1 915e6 915e6 1

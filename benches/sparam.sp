@@ -31,19 +31,14 @@ let gate_v = v(xdut.xcore.gate)
 echo "idd_ua = $&idd_ua"
 echo "gate_v = $&gate_v"
 
-* gain and match with the real load
-ac lin 27 902e6 928e6
+* gain and match with the real load, over the band and the datasheet's span
+ac lin 1001 500e6 1500e6
 let s11_db = db(2*v(rf_in) - 1)
-meas ac s11_max_db max s11_db
+meas ac s11_max_db max s11_db from=902e6 to=928e6
 let gain = db(v(out)/v(rf_in))
 meas ac gain_db find gain at=915e6
 let gain_pad = db(v(out)/v(pad_in))
 meas ac gain_pad_db find gain_pad at=915e6
-
-* curves for the datasheet
-ac lin 201 500e6 1500e6
-let s11_db = db(2*v(rf_in) - 1)
-let gain = db(v(out)/v(rf_in))
 wrdata sparam_wide.dat s11_db gain
 
 * stability of the two-port

@@ -74,7 +74,7 @@ def noise_figure_curve():
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
         folder = run_folder("noise", corner)
-        frequency, inoise, _ = read_spectra(folder / "noise_wide.dat")
+        frequency, inoise, _ = read_spectra(folder / "noise_band.dat")
         nf_db = 10 * np.log10(noise_factor(inoise, temperature_k(folder)))
         axis.plot(frequency / 1e6, nf_db, label=corner)
     shade_band(axis)
