@@ -1,0 +1,479 @@
+import math
+import sys
+
+import gdstk
+
+# sizes, as in circuits/
+M1_FINGERS, M1_W, M1_L = 44, 5.5, 0.3
+M2_FINGERS, M2_W, M2_L = 44, 3.0, 0.15
+CIN_SIDE, CIN_COUNT = 25.0, 4
+CEX_SIDE = 8.5
+CTUNE_SIDE = 11.0
+COUT_SIDE = 38.0
+CVG_SIDE = CVCAS_SIDE = 20.0
+CTIME_SIDE = 31.5
+CPRECHARGE_SIDE = 15.6
+
+# poly resistors: model, width, length, series segments
+RDQ = ("high", 1.0, 4.4, 1)
+RSHIFT = ("high", 0.35, 40.0, 2)
+RCAS = ("high", 1.0, 30.0, 2)
+RFEED = ("xhigh", 0.35, 13.6, 2)
+RTIME = ("high", 0.35, 300.0, 12)
+RPRECHARGE = ("high", 0.35, 230.0, 10)
+
+# bias block transistors: name, kind, width, length, drain, gate, source
+BIAS_NFETS = [
+    ("inv_en_n", 0.84, 0.15, "enb", "en", "vss"),
+    ("inv_buf_n", 0.84, 0.15, "enbuf", "enb", "vss"),
+    ("off_vg", 1.0, 0.15, "vg", "enb", "vss"),
+    ("off_vcas", 1.0, 0.15, "vcas", "enb", "vss"),
+    ("off_iref", 1.0, 0.15, "iref", "enb", "vss"),
+    ("reset", 1.0, 0.15, "ramp", "enb", "vss"),
+    ("preset", 1.0, 0.15, "pramp", "enb", "vss"),
+    ("late_n", 0.42, 1.0, "late", "ramp", "vss"),
+    ("done_n", 0.42, 0.15, "done", "late", "vss"),
+    ("early_n", 0.42, 1.0, "early", "pramp", "vss"),
+    ("byp_n1", 0.84, 0.15, "bypass", "enbuf", "byp_stack"),
+    ("byp_n2", 0.84, 0.15, "byp_stack", "done", "vss"),
+    ("bypass_inv_n", 0.42, 0.15, "bypass_b", "bypass", "vss"),
+    ("pre_n1", 0.84, 0.15, "precharge_b", "enbuf", "pre_stack"),
+    ("pre_n2", 0.84, 0.15, "pre_stack", "early", "vss"),
+    ("bypass_n", 4.0, 0.15, "vg", "bypass", "gate"),
+]
+BIAS_PFETS = [
+    ("inv_en_p", 1.68, 0.15, "enb", "en", "vdd"),
+    ("inv_buf_p", 1.68, 0.15, "enbuf", "enb", "vdd"),
+    ("late_p", 2.5, 1.0, "late", "ramp", "vdd"),
+    ("done_p", 0.84, 0.15, "done", "late", "vdd"),
+    ("early_p", 2.5, 1.0, "early", "pramp", "vdd"),
+    ("byp_p1", 0.84, 0.15, "bypass", "enbuf", "vdd"),
+    ("byp_p2", 0.84, 0.15, "bypass", "done", "vdd"),
+    ("bypass_inv_p", 0.84, 0.15, "bypass_b", "bypass", "vdd"),
+    ("pre_p1", 0.84, 0.15, "precharge_b", "enbuf", "vdd"),
+    ("pre_p2", 0.84, 0.15, "precharge_b", "early", "vdd"),
+    ("bypass_p", 8.0, 0.15, "vg", "bypass_b", "gate"),
+    ("charge_vg", 4.0, 0.5, "vg", "precharge_b", "vdd"),
+]
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "urpm": (79, 20),
+    "polyres": (66, 13),
+}
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# cut: size, space, enclosure by the layers around it
+CUTS = {
+    "licon": (0.17, 0.17, 0.08),
+    "mcon": (0.17, 0.19, 0.06),
+    "via": (0.15, 0.17, 0.085),
+    "via2": (0.20, 0.20, 0.085),
+    "via3": (0.20, 0.20, 0.09),
+}
+STACK = ["li", "m1", "m2", "m3", "m4"]
+CUT_ABOVE = {"li": "mcon", "m1": "via", "m2": "via2", "m3": "via3"}
+GRID = 0.005
+
+# device rules
+STRIP = 0.29          # contacted source or drain between gates
+ENDCAP = 0.13         # poly past diffusion
+IMPLANT = 0.125       # implant around diffusion
+DIFF_SPACE = 0.27
+BAND = 0.33           # poly bar or pad with one row of contacts
+BAND_GAP = 0.13       # diffusion to bar, keeps the bar contacts 0.21 away
+PBAND_GAP = 0.16      # the same beside p+ diffusion, which needs 0.235
+NWELL_ENCLOSURE = 0.18
+HEAD = 2.08           # poly resistor head past the body
+MIM_VIA_INSET = 0.2
+MIM_PLATE = 0.2       # metal3 past the capm edge
+MIM_CLEAR = 1.4       # other metal3 from a capm
+
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            raise ValueError(f"empty {layer} box at {x0:.3f} {y0:.3f}")
+        number, kind = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+        return (x0, y0, x1, y1)
+
+    def label(self, layer, text, x, y):
+        number, kind = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+
+    def cuts(self, cut, x0, y0, x1, y1):
+        size, space = CUTS[cut][:2]
+        pitch = size + space
+        spans = []
+        for low, high in ((x0, x1), (y0, y1)):
+            count = math.floor((high - low - size) / pitch + 1e-6) + 1
+            if count < 1:
+                raise ValueError(f"no room for {cut} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+            start = snap((low + high - (count - 1) * pitch - size) / 2)
+            spans.append([start + k * pitch for k in range(count)])
+        for x in spans[0]:
+            for y in spans[1]:
+                self.box(cut, x, y, x + size, y + size)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metals from low to high over one rectangle, with cuts between them."""
+        levels = STACK[STACK.index(low):STACK.index(high) + 1]
+        for layer in levels:
+            self.box(layer, x0, y0, x1, y1)
+        for layer in levels[:-1]:
+            cut = CUT_ABOVE[layer]
+            margin = CUTS[cut][2]
+            self.cuts(cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+    def via(self, x, y, low, high, width=0.0, height=0.0):
+        """A stack centred on a point, at least one cut of each kind."""
+        levels = STACK[STACK.index(low):STACK.index(high) + 1]
+        half_w = max([width / 2] + [CUTS[CUT_ABOVE[layer]][0] / 2 + CUTS[CUT_ABOVE[layer]][2] for layer in levels[:-1]])
+        half_h = max([height / 2] + [CUTS[CUT_ABOVE[layer]][0] / 2 + CUTS[CUT_ABOVE[layer]][2] for layer in levels[:-1]])
+        self.stack(x - half_w, y - half_h, x + half_w, y + half_h, low, high)
+
+    def write(self, path):
+        self.library.write_gds(path)
+
+
+# devices
+
+def strip_contact(d, xc, y0, y1):
+    """Contacts down a source or drain strip, li and metal1 over the diffusion."""
+    d.cuts("licon", xc - 0.085, y0 + 0.08, xc + 0.085, y1 - 0.08)
+    d.box("li", xc - 0.085, y0, xc + 0.085, y1)
+    d.cuts("mcon", xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06)
+    d.box("m1", xc - 0.13, y0, xc + 0.13, y1)
+
+
+def row_width(islands, l):
+    fingers = sum(len(gates) for strips, gates in islands)
+    return fingers * (STRIP + l) + len(islands) * STRIP + (len(islands) - 1) * (2 * DIFF_SPACE + 0.17)
+
+
+def mos_row(d, x0, y0, w, l, islands, kind="n"):
+    """Islands of fingers side by side, each given as (strip nets, gate nets), with a tap column between islands."""
+    pitch = STRIP + l
+    implant = "nsdm" if kind == "n" else "psdm"
+    tap_implant = "psdm" if kind == "n" else "nsdm"
+    strips, gates, columns = [], [], []
+    x = x0
+    for index, (strip_nets, gate_nets) in enumerate(islands):
+        if index > 0:
+            columns.append(tap_column(d, x + DIFF_SPACE, y0, y0 + w, tap_implant))
+            x = columns[-1][1] + DIFF_SPACE
+        left, right = x, x + len(gate_nets) * pitch + STRIP
+        d.box("diff", left, y0, right, y0 + w)
+        d.box(implant, left - (DIFF_SPACE / 2 if index else IMPLANT), y0 - IMPLANT,
+              right + (DIFF_SPACE / 2 if index < len(islands) - 1 else IMPLANT), y0 + w + IMPLANT)
+        for k, net in enumerate(strip_nets):
+            xc = left + k * pitch + STRIP / 2
+            strip_contact(d, xc, y0, y0 + w)
+            strips.append((xc, net, index))
+        for k, net in enumerate(gate_nets):
+            gx = left + STRIP + k * pitch
+            d.box("poly", gx, y0 - ENDCAP, gx + l, y0 + w + ENDCAP)
+            gates.append((gx, gx + l, net, index))
+        x = right
+    return dict(strips=strips, gates=gates, columns=columns, x0=x0, x1=x, y0=y0, y1=y0 + w, l=l)
+
+
+def tap_column(d, x, y0, y1, implant, width=0.17, reach=0.5):
+    """A narrow tap between islands, its li reaching into the bars on both sides."""
+    d.box("tap", x, y0, x + width, y1)
+    d.box(implant, x - DIFF_SPACE / 2, y0 - IMPLANT, x + width + DIFF_SPACE / 2, y1 + IMPLANT)
+    d.cuts("licon", x, y0 + 0.12, x + width, y1 - 0.12)
+    d.box("li", x, y0 - reach, x + width, y1 + reach)
+    return (x, x + width)
+
+
+def band_y(row, side):
+    """Bottom edge of the bar band above (side 1) or below (side -1) a row."""
+    return row["y1"] + BAND_GAP if side > 0 else row["y0"] - BAND_GAP - BAND
+
+
+def gate_bar(d, row, x0, x1, side, strap=True):
+    """Poly bar joining the fingers under it at one end, contacted along its length, with a metal1 strap."""
+    y = band_y(row, side)
+    d.box("poly", x0, y, x1, y + BAND)
+    for gx0, gx1, net, index in row["gates"]:
+        if gx0 >= x0 - 1e-6 and gx1 <= x1 + 1e-6:
+            if side > 0:
+                d.box("poly", gx0, row["y1"], gx1, y + 0.01)
+            else:
+                d.box("poly", gx0, y + BAND - 0.01, gx1, row["y0"])
+    d.cuts("licon", x0 + 0.05, y + 0.08, x1 - 0.05, y + BAND - 0.08)
+    d.box("li", x0, y + 0.08, x1, y + BAND - 0.08)
+    if strap:
+        d.cuts("mcon", x0 + 0.06, y + 0.08, x1 - 0.06, y + BAND - 0.08)
+        d.box("m1", x0, y + 0.02, x1, y + BAND - 0.02)
+
+
+def band_npc(d, row, side):
+    y = band_y(row, side)
+    d.box("npc", row["x0"], y - 0.02, row["x1"], y + BAND + 0.02)
+
+
+def gate_pad(d, xc, y, width=0.27, side=0):
+    """One contacted poly pad in a band, li on top. Given the side of its row, it also gets metal1
+    and a via1, kept 0.14 from the row's strips. Returns the via's centre."""
+    d.box("poly", xc - width / 2, y, xc + width / 2, y + BAND)
+    d.box("licon", xc - 0.085, y + 0.08, xc + 0.085, y + 0.25)
+    d.box("li", xc - 0.165, y + 0.08, xc + 0.165, y + 0.25)
+    if side:
+        offset = 0.02 if side > 0 else -0.01
+        d.box("mcon", xc - 0.085, y + 0.08, xc + 0.085, y + 0.25)
+        d.box("m1", xc - 0.145, y + offset, xc + 0.145, y + offset + 0.32)
+        d.box("via", xc - 0.075, y + offset + 0.085, xc + 0.075, y + offset + 0.235)
+        return xc, y + offset + 0.16
+
+
+def finger_to_band(d, row, gate, side):
+    gx0, gx1 = gate[:2]
+    y = band_y(row, side)
+    if side > 0:
+        d.box("poly", gx0, row["y1"], gx1, y + 0.01)
+    else:
+        d.box("poly", gx0, y + BAND - 0.01, gx1, row["y0"])
+    return (gx0 + gx1) / 2, y
+
+
+def tie_dummy(d, row, gate, strip_x, side):
+    """A dummy's gate joined in li to the strip that it shares, so that all its terminals are one net."""
+    xc, y = finger_to_band(d, row, gate, side)
+    gate_pad(d, xc, y)
+    edge = row["y1"] if side > 0 else row["y0"]
+    d.box("li", strip_x - 0.085, edge, strip_x + 0.085, y + (0.25 if side > 0 else 0.08))
+    d.box("li", min(xc - 0.165, strip_x - 0.085), y + 0.08, max(xc + 0.165, strip_x + 0.085), y + 0.25)
+
+
+def mim(d, x, y, width, length, plate=MIM_PLATE):
+    """cap_mim_m3_1: capm over a metal3 bottom plate, metal4 top plate on via3."""
+    d.box("capm", x, y, x + width, y + length)
+    d.box("m3", x - plate, y - plate, x + width + plate, y + length + plate)
+    inset = MIM_VIA_INSET
+    d.cuts("via3", x + inset, y + inset, x + width - inset, y + length - inset)
+    d.box("m4", x + inset - 0.07, y + inset - 0.07, x + width - inset + 0.07, y + length - inset + 0.07)
+    return (x, y, x + width, y + length)
+
+
+def linear_resistance(model, width, specific):
+    """Ohms at zero length and per um of body, from the kit's models at tt."""
+    if model == "high" and specific:
+        return 589.99, 1112.41
+    if model == "xhigh" and specific:
+        return -46.62 / width ** 2 + 331.73 / width + 20.576, 2000.0 / width
+    if model == "high":
+        weff = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+        return 345.8312 / (weff + 0.1558) + 317.3885 * 0.247 / weff, 317.3885 / weff
+    weff = width - 0.056 - 0.0672 * max(0.69 - width, 0)
+    return 2 * 188.2 / (weff + 1.41) - 2000.0 * 0.0592 / weff, 2000.0 / weff
+
+
+def segment_length(model, width, length, count):
+    """Body of each series segment. Magic extracts a 0.35 um body as the kit's _0p35 device, whose
+    fit gives 14% (high) to 22% (xhigh) other than the generic model in circuits/, so the bodies are
+    sized for the schematic's value at tt under the model that the extraction names."""
+    fixed, per_um = linear_resistance(model, width, False)
+    wanted = fixed + per_um * length
+    fixed, per_um = linear_resistance(model, width, abs(width - 0.35) < 0.01)
+    return snap((wanted / count - fixed) / per_um)
+
+
+def poly_resistor(d, x, y, model, width, length, count, spacing=0.48):
+    """Series segments of a p+ poly resistor side by side, joined in li at alternate ends.
+    With an even count both terminals are at the top; returns their metal1 centres."""
+    body = segment_length(model, width, length, count)
+    pitch = width + spacing
+    total = 2 * HEAD + body
+    slots = max(1, math.floor((width - 0.16 - 0.19) / 0.36) + 1)
+    heads = []
+    for k in range(count):
+        px = x + k * pitch
+        d.box("poly", px, y, px + width, y + total)
+        d.box("polyres", px, y + HEAD, px + width, y + HEAD + body)
+        for s in range(slots):
+            sx = px + 0.08 + (s * (width - 0.35) / (slots - 1) if slots > 1 else (width - 0.35) / 2)
+            d.box("licon", sx, y + 0.08, sx + 0.19, y + 2.08)
+            d.box("licon", sx, y + total - 2.08, sx + 0.19, y + total - 0.08)
+        heads.append(((px, y, px + width, y + 2.16), (px, y + total - 2.16, px + width, y + total)))
+        for head in heads[-1]:
+            d.box("li", *head)
+    for k in range(count - 1):
+        end = 0 if k % 2 == 0 else 1
+        d.box("li", heads[k][end][0], heads[k][end][1], heads[k + 1][end][2], heads[k][end][3])
+    x1 = x + (count - 1) * pitch + width
+    d.box("rpm" if model == "high" else "urpm", x - 0.46, y - 0.2, x1 + 0.46, y + total + 0.2)
+    d.box("psdm", x - 0.11, y - 0.11, x1 + 0.11, y + total + 0.11)
+    d.box("npc", x - 0.095, y - 0.095, x1 + 0.095, y + total + 0.095)
+    last = 1 if count % 2 == 0 else 0
+    ends = []
+    for head in (heads[0][1], heads[-1][last]):
+        hx0, hy0, hx1, hy1 = head
+        xc = (hx0 + hx1) / 2
+        half = max(width / 2, 0.145)
+        d.cuts("mcon", xc - half + 0.03, hy0 + 0.06, xc + half - 0.03, hy1 - 0.06)
+        d.box("m1", xc - half, hy0 + 0.03, xc + half, hy1 - 0.03)
+        ends.append((xc, hy1 - 0.3 if head is heads[0][1] or last else hy0 + 0.3))
+    return dict(ends=ends, box=(x - 0.46, y - 0.2, x1 + 0.46, y + total + 0.2))
+
+
+def tap_ring(d, x0, y0, x1, y1, width=0.5, kind="p"):
+    """A tap ring with li and metal1 all round, the given box being its outer edge."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                               (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+        d.box("tap", bx0, by0, bx1, by1)
+        d.box(implant, bx0 - IMPLANT, by0 - IMPLANT, bx1 + IMPLANT, by1 + IMPLANT)
+        d.box("li", bx0, by0, bx1, by1)
+        d.box("m1", bx0, by0, bx1, by1)
+    for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                               (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)):
+        d.cuts("licon", bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12)
+        d.cuts("mcon", bx0 + 0.06, by0 + 0.06, bx1 - 0.06, by1 - 0.06)
+
+
+# input device, cascode and replicas
+
+def finger_islands(fingers, outer, inner, gate, dummy_net):
+    strips = [outer] + [outer if k % 2 == 0 else inner for k in range(fingers + 1)] + [outer]
+    return strips, [dummy_net] + [gate] * fingers + [dummy_net]
+
+
+def array(d, xc, y, pins):
+    """M1 and MR in one row, M2 and MC in the row above, each replica at the centre of its row."""
+    half1, half2 = M1_FINGERS // 2, M2_FINGERS // 2
+    m1_islands = [finger_islands(half1, "src", "x", "gate", "src"),
+                  (["vss", "vss", "replica", "replica"], ["vss", "vg", "replica"]),
+                  finger_islands(half1, "src", "x", "gate", "src")]
+    m2_islands = [finger_islands(half2, "tank", "x", "vcas", "tank"),
+                  (["vg", "vg", "replica", "replica"], ["vg", "iref", "replica"]),
+                  finger_islands(half2, "tank", "x", "vcas", "tank")]
+    lower = mos_row(d, xc - row_width(m1_islands, M1_L) / 2, y, M1_W, M1_L, m1_islands)
+    upper_y = lower["y1"] + 2 * (BAND_GAP + BAND) + 0.5
+    upper = mos_row(d, xc - row_width(m2_islands, M2_L) / 2, upper_y, M2_W, M2_L, m2_islands)
+    for row in (lower, upper):
+        band_npc(d, row, 1)
+        band_npc(d, row, -1)
+
+    # dummies: gate tied to the island's edge strip, so that drain, gate and source are one net
+    for row, side in ((lower, 1), (upper, -1)):
+        for gate in row["gates"]:
+            island = [s for s in row["strips"] if s[2] == gate[3]]
+            edge = [s for s in (island[0], island[-1]) if abs(s[0] - (gate[0] + gate[1]) / 2) < STRIP + row["l"]]
+            if edge and edge[0][1] == gate[2]:
+                tie_dummy(d, row, gate, edge[0][0], side)
+
+    # gate bars: M1 at both ends, M2 at both ends
+    def active_span(row, net, island):
+        spans = [(g[0], g[1]) for g in row["gates"] if g[2] == net and g[3] == island]
+        return spans[0][0], spans[-1][1]
+
+    straps = {}
+    for row, net in ((lower, "gate"), (upper, "vcas")):
+        for island in (0, 2):
+            x0, x1 = active_span(row, net, island)
+            for side in (1, -1):
+                gate_bar(d, row, x0, x1, side)
+                straps[(net, island, side)] = (x0, x1, band_y(row, side))
+
+    # replica gates: MR from the band below its row, MC from the band above
+    mr = [g for g in lower["gates"] if g[2] == "vg"][0]
+    mc = [g for g in upper["gates"] if g[2] == "iref"][0]
+    mr_x, mr_y = finger_to_band(d, lower, mr, -1)
+    mr_via = gate_pad(d, mr_x, mr_y, side=-1)
+    mc_x, mc_y = finger_to_band(d, upper, mc, 1)
+    mc_via = gate_pad(d, mc_x, mc_y, side=1)
+
+    # straps out to the connectors at the row ends
+    def connect(row, net, top_whole):
+        left, right = row["x0"] - 0.5, row["x1"] + 0.5
+        for side in (1, -1):
+            y = band_y(row, side)
+            if side == top_whole:
+                d.box("m1", left - 0.16, y + 0.02, right + 0.16, y + BAND - 0.02)
+            else:
+                d.box("m1", left - 0.16, y + 0.02, straps[(net, 0, side)][1], y + BAND - 0.02)
+                d.box("m1", straps[(net, 2, side)][0], y + 0.02, right + 0.16, y + BAND - 0.02)
+            for x in (left, right):
+                d.via(x, y + BAND / 2, "m1", "m2", width=0.32, height=0.32)
+        for x in (left, right):
+            d.box("m2", x - 0.16, band_y(row, -1), x + 0.16, band_y(row, 1) + BAND)
+        return left, right
+
+    gate_left, gate_right = connect(lower, "gate", 1)
+    vcas_left, vcas_right = connect(upper, "vcas", -1)
+
+    # strips up to their buses
+    def strip_vias(row, nets, y0, y1, up_to_m3):
+        for xc, net, island in row["strips"]:
+            if net in nets and island != 1:
+                d.box("m2", xc - 0.14, y0, xc + 0.14, y1)
+                d.cuts("via", xc - 0.075, y0 + 0.085, xc + 0.075, y1 - 0.085)
+                if up_to_m3:
+                    d.cuts("via2", xc - 0.1, y0 + 0.085, xc + 0.1, y1 - 0.085)
+
+    a, b = lower["y0"], upper["y0"]
+    strip_vias(lower, ["src"], a + 0.1, a + 2.6, True)
+    strip_vias(lower, ["x"], a + 2.9, a + M1_W, False)
+    strip_vias(upper, ["x"], b, b + 1.3, False)
+    strip_vias(upper, ["tank"], b + 1.6, b + M2_W, True)
+
+    # x: one plate each side of the replicas, joined in metal3 over them
+    halves = []
+    for island in (0, 2):
+        xs1 = [s[0] for s in lower["strips"] if s[1] == "x" and s[2] == island]
+        xs2 = [s[0] for s in upper["strips"] if s[1] == "x" and s[2] == island]
+        d.box("m2", xs1[0] - 0.14, a + 2.9, xs1[-1] + 0.14, a + M1_W + 0.5)
+        d.box("m2", xs2[0] - 0.14, a + M1_W, xs2[-1] + 0.14, b + 1.3)
+        halves.append((xs2[0] - 0.14, xs2[-1] + 0.14))
+    jumper = (halves[0][1] - 3.0, a + M1_W, halves[1][0] + 3.0, b + 1.3)
+    d.box("m3", *jumper)
+    for x0, x1 in ((jumper[0], halves[0][1]), (halves[1][0], jumper[2])):
+        d.cuts("via2", x0 + 0.085, jumper[1] + 0.085, x1 - 0.085, jumper[3] - 0.085)
+
+    # replica lines: vg, iref and replica pass the rows beside the replicas
+    vg_x, iref_x, replica_x = xc - 0.6, xc - 1.16, xc + 0.59
+    replica_lower = [s[0] for s in lower["strips"] if s[1] == "replica"]
+    replica_upper = [s[0] for s in upper["strips"] if s[1] == "replica"]
+    vg_upper = [s[0] for s in upper["strips"] if s[1] == "vg"]
+    for xs, y0, y1 in ((replica_lower, a + 3.0, a + 4.2), (replica_upper, b + 0.1, b + 1.3), (vg_upper, b + 0.1, b + 1.3)):
+        d.box("m2", xs[0] - 0.14, y0, xs[-1] + 0.14, y1)
+        for x in xs:
+            d.cuts("via", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
+    d.box("m2", replica_x - 0.15, a + 3.0, replica_x + 0.15, b + 1.3)
+    d.box("m2", vg_x - 0.15, mr_via[1] - 0.16, mr_x + 0.16, mr_via[1] + 0.16)
+    d.box("m2", iref_x - 0.15, mc_via[1] - 0.16, mc_x + 0.16, mc_via[1] + 0.16)
+
+    # vss of MR: its source strips and the tap column beside them, down to the ring
+    column = lower["columns"][0]
+    vss_strips = [s[0] for s in lower["strips"] if s[1] == "vss"]
+    d.box("m1", column[0] - 0.06, a + 0.1, vss_strips[-1] + 0.13, a + 0.5)
+    d.cuts("mcon", column[0], a + 0.06, column[1], a + M1_W - 0.06)
+
+    # guard ring round both rows
+    ring = (lower["x0"] - 1.3, band_y(lower, -1) - 0.9, lower["x1"] + 1.3, band_y(upper, 1) + BAND + 0.9)
+    tap_ring(d, *ring)
+    d.box("m1", column[0] - 0.06, ring[1] + 0.25, column[1] + 0.06, a + M1_W)
+    d.box("m2", vg_x - 0.15, ring[1] - 1.0, vg_x + 0.15, b + 1.3)
+    d.box("m2", iref_x - 0.15, ring[1] - 1.0, iref_x + 0.15, mc_via[1] + 0.16)
+    d.box("m3", lower["x0"] - 0.3, a + 0.1, lower["x1"] + 0.3, a + 2.6)
+    d.box("m3", upper["x0"] - 0.3, b + 1.6, upper["x1"] + 0.3, b + M2_W)
+    return dict(lower=lower, upper=upper, ring=ring, gate=(gate_left, band_y(lower, 1) + BAND / 2),
+                vcas=(vcas_right, band_y(upper, 1) + BAND / 2), vg=(vg_x, ring[1] - 1.0), iref=(iref_x, ring[1] - 1.0),
+                src=(lower["x0"] - 0.3, a + 0.1, lower["x1"] + 0.3, a + 2.6),
+                tank=(upper["x0"] - 0.3, b + 1.6, upper["x1"] + 0.3, b + M2_W))
