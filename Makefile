@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
 
-.PHONY: all setup function test noise-figure-tests signoff gmid p1db crossings plots sparam noise enable powerdown clean
+.PHONY: all setup function test noise-figure-tests signoff gmid p1db crossings plots sparam noise enable powerdown layout clean
 
 all: setup function
 
@@ -22,6 +22,10 @@ signoff:
 
 gmid:
 	$(PYTHON) sizing/gmid.py
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 
 p1db:
 	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0

@@ -76,14 +76,4 @@ xbypass_p vg bypass_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 a
 * while an undershoot is only made up at 10 ua. vcas has no precharge, since the reference fills
 * it in about 100 ns without overshoot and any excess would drain into vg through rshift
 xcharge_vg vg precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wiring estimates
-cw_vg vg vss 5f
-cw_iref iref vss 10f
-cw_ramp ramp vss 3f
-cw_pramp pramp vss 3f
-cw_enb enb vss 3f
-cw_enbuf enbuf vss 3f
-cw_bypass bypass vss 2f
-cw_precharge precharge_b vss 2f
 .ends lna_bias

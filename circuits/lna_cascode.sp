@@ -24,8 +24,4 @@ xm2_19 drain vcas x vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 
 xm2_20 drain vcas x vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=1.16 ps=7.16
 xm2_21 drain vcas x vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=1.16 ps=7.16
 xm2_22 drain vcas x vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=1.16 ps=7.16
-
-* wiring estimates
-cw_drain drain vss 10f
-cw_x x vss 5f
 .ends lna_cascode

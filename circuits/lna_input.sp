@@ -1,10 +1,11 @@
 .subckt lna_input pad gate src drain vss
 
-* dc block, 5.1 pf or 8.5 x ctot, so its spread barely moves the match
-xcin1 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcin2 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcin3 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcin4 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* dc block, 5.1 pf or 8.5 x ctot, so its spread barely moves the match.
+* top plate on gate, so that the bottom plate's 50 ff to substrate loads the pad side
+xcin1 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcin2 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcin3 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcin4 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * added gate-source cap, 0.15 pf or 25% of ctot (0.59 pf with cgs and miller cgd)
 xcex gate src sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
@@ -33,10 +34,4 @@ xm1_19 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.1
 xm1_20 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
 xm1_21 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
 xm1_22 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-
-* wiring estimates
-cw_pad pad vss 15f
-cw_gate gate vss 10f
-cw_src src vss 8f
-cw_drain drain vss 8f
 .ends lna_input

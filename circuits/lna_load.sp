@@ -8,8 +8,4 @@ xctune tank vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * output dc block, keeps the mixer's 2 kohm off the supply
 xcout tank out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-
-* wiring estimates
-cw_tank tank vss 15f
-cw_out out vss 20f
 .ends lna_load

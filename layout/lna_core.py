@@ -271,33 +271,10 @@ def mim(d, x, y, width, length, plate=MIM_PLATE):
     return (x, y, x + width, y + length)
 
 
-def linear_resistance(model, width, specific):
-    """Ohms at zero length and per um of body, from the kit's models at tt."""
-    if model == "high" and specific:
-        return 589.99, 1112.41
-    if model == "xhigh" and specific:
-        return -46.62 / width ** 2 + 331.73 / width + 20.576, 2000.0 / width
-    if model == "high":
-        weff = width - 0.001 - 0.0672 * max(0.69 - width, 0)
-        return 345.8312 / (weff + 0.1558) + 317.3885 * 0.247 / weff, 317.3885 / weff
-    weff = width - 0.056 - 0.0672 * max(0.69 - width, 0)
-    return 2 * 188.2 / (weff + 1.41) - 2000.0 * 0.0592 / weff, 2000.0 / weff
-
-
-def segment_length(model, width, length, count):
-    """Body of each series segment. Magic extracts a 0.35 um body as the kit's _0p35 device, whose
-    fit gives 14% (high) to 22% (xhigh) other than the generic model in circuits/, so the bodies are
-    sized for the schematic's value at tt under the model that the extraction names."""
-    fixed, per_um = linear_resistance(model, width, False)
-    wanted = fixed + per_um * length
-    fixed, per_um = linear_resistance(model, width, abs(width - 0.35) < 0.01)
-    return snap((wanted / count - fixed) / per_um)
-
-
 def poly_resistor(d, x, y, model, width, length, count, spacing=0.48):
     """Series segments of a p+ poly resistor side by side, joined in li at alternate ends.
     With an even count both terminals are at the top; returns their metal1 centres."""
-    body = segment_length(model, width, length, count)
+    body = snap(length / count)
     pitch = width + spacing
     total = 2 * HEAD + body
     slots = max(1, math.floor((width - 0.16 - 0.19) / 0.36) + 1)
@@ -477,3 +454,257 @@ def array(d, xc, y, pins):
                 vcas=(vcas_right, band_y(upper, 1) + BAND / 2), vg=(vg_x, ring[1] - 1.0), iref=(iref_x, ring[1] - 1.0),
                 src=(lower["x0"] - 0.3, a + 0.1, lower["x1"] + 0.3, a + 2.6),
                 tank=(upper["x0"] - 0.3, b + 1.6, upper["x1"] + 0.3, b + M2_W))
+
+
+# input capacitors and load
+
+def join_plates(d, boxes):
+    """Metal4 between the top plates of neighbouring capacitors."""
+    inset = MIM_VIA_INSET
+    for one, other in zip(boxes, boxes[1:]):
+        if abs(one[1] - other[1]) < 1e-6:
+            d.box("m4", one[2] - inset, one[1] + inset, other[0] + inset, one[3] - inset)
+        else:
+            d.box("m4", one[0] + inset, one[3] - inset, one[2] - inset, other[1] + inset)
+
+
+def input_caps(d, arr):
+    """Cex beside M1 with its bottom plate on src, and Cin on the pad side with its bottom plate on pad."""
+    ring, lower = arr["ring"], arr["lower"]
+    a = lower["y0"]
+    cex = mim(d, ring[0] - 2.0 - CEX_SIDE, a + 2.4 - CEX_SIDE, CEX_SIDE, CEX_SIDE)
+
+    # src: the bus runs over the ring to the Cex plate, doubled in metal4
+    d.box("m3", cex[2], a + 0.1, lower["x0"], a + 2.6)
+    src = (cex[2] + 0.6, a + 0.1, lower["x1"] + 0.3, a + 2.6)
+    d.box("m4", *src)
+    d.cuts("via3", src[0] + 0.09, src[1] + 0.09, src[2] - 0.09, src[3] - 0.09)
+
+    # gate: connector up to metal4, over to the Cex top plate
+    gx, gy = arr["gate"]
+    d.via(gx, gy, "m2", "m4", width=0.5, height=0.5)
+    d.box("m4", cex[0] + 1.0, gy - 0.3, gx + 0.19, gy + 0.3)
+    d.box("m4", cex[0] + 1.0, cex[3] - 1.0, cex[2] - 1.0, gy + 0.3)
+
+    # Cin, four units in two columns on one bottom plate
+    gap = 2.0
+    right = cex[0] - 2.5
+    units = []
+    for column in (1, 0):
+        for row in (0, 1):
+            x = right - (column + 1) * CIN_SIDE - column * gap
+            y = cex[1] + row * (CIN_SIDE + gap)
+            units.append(mim(d, x, y, CIN_SIDE, CIN_SIDE))
+    plate = (min(u[0] for u in units) - MIM_PLATE, min(u[1] for u in units) - MIM_PLATE,
+             max(u[2] for u in units) + MIM_PLATE, max(u[3] for u in units) + MIM_PLATE)
+    d.box("m3", *plate)
+    join_plates(d, [units[0], units[1], units[3], units[2]])
+    d.box("m4", units[1][2] - MIM_VIA_INSET, gy - 0.3, cex[0] + 1.0, gy + 0.3)
+    return dict(cex=cex, cin=plate, src=src, gate_down=(cex[0] + 1.0 + 0.5, cex[1]))
+
+
+def load(d, arr):
+    """Cout and Ctune above the cascode on the tank's metal4, Rdq to the right."""
+    ring, upper = arr["ring"], arr["upper"]
+    xc = (upper["x0"] + upper["x1"]) / 2
+    tank = (upper["x0"] - 0.3, upper["y0"] + 1.6, upper["x1"] + 0.3, upper["y0"] + M2_W)
+    d.box("m4", *tank)
+    d.cuts("via3", tank[0] + 0.09, tank[1] + 0.09, tank[2] - 0.09, tank[3] - 0.09)
+    base = ring[3] + 2.0
+    cout = mim(d, xc - COUT_SIDE / 2, base, COUT_SIDE, COUT_SIDE)
+    ctune = mim(d, cout[2] + 2.5, base, CTUNE_SIDE, CTUNE_SIDE)
+    d.box("m4", xc - 4.0, tank[1], xc + 4.0, base + 1.0)
+    join_plates(d, [cout, ctune])
+
+    # Rdq between the tank bus and vdd
+    model, width, length, count = RDQ
+    rdq = poly_resistor(d, ring[2] + 2.5, tank[1] - 1.0, model, width, length, count)
+    tank_end, vdd_end = sorted(rdq["ends"], key=lambda p: p[1])
+    d.via(tank_end[0], tank_end[1], "m1", "m3", width=width, height=0.5)
+    d.box("m3", tank[2], tank_end[1] - 0.25, tank_end[0] + width / 2, tank[3])
+    d.via(vdd_end[0], vdd_end[1], "m1", "m2", width=width, height=0.5)
+    return dict(cout=cout, ctune=ctune, tank=tank, vdd=vdd_end, rdq=rdq["box"])
+
+
+# bias block
+
+TRACK, TRACK_PITCH = 0.33, 0.63
+STUB = 0.28
+
+
+def single(d, x, y, w, l, kind, pins, drain, gate, source, supply):
+    """One finger with its gate pad offset to the right, so that source, drain and gate
+    each rise in metal2 at their own x. A source on the supply drops to the rail instead."""
+    xs, xd = x + STRIP / 2, x + STRIP + l + STRIP / 2
+    d.box("diff", x, y, x + 2 * STRIP + l, y + w)
+    band = y + w + (BAND_GAP if kind == "n" else PBAND_GAP)
+    d.box("poly", x + STRIP, y - ENDCAP, x + STRIP + l, band + BAND)
+    pad = xd + 0.45
+    d.box("poly", x + STRIP, band, pad + 0.165, band + BAND)
+    d.box("npc", pad - 0.185, band - 0.02, pad + 0.185, band + BAND + 0.02)
+    via = gate_pad(d, pad, band, width=0.33, side=1)
+    pins.append((gate, pad, via[1], "m2"))
+    for xc, net in ((xs, source), (xd, drain)):
+        strip_contact(d, xc, y, y + w)
+        if net == supply:
+            d.box("m1", xc - 0.13, y - 0.5, xc + 0.13, y + w)
+        else:
+            d.box("via", xc - 0.075, y + w - 0.235, xc + 0.075, y + w - 0.085)
+            pins.append((net, xc, y + w - 0.16, "m2"))
+    return x + 2 * STRIP + l + 0.72
+
+
+def logic_row(d, x, y, devices, kind, pins):
+    """Single fingers side by side on a tap rail, which also carries the supply in metal1."""
+    supply = "vss" if kind == "n" else "vdd"
+    start = x
+    top = y
+    for name, w, l, drain, gate, source in devices:
+        x = single(d, x, y, w, l, kind, pins, drain, gate, source, supply)
+        top = max(top, y + w)
+    end = x - 0.72
+    d.box("nsdm" if kind == "n" else "psdm", start - IMPLANT, y - 0.135, end + IMPLANT, top + BAND + 0.3)
+    rail = (start - 0.5, y - 1.0, end + 1.5, y - 0.27)
+    d.box("tap", *rail)
+    d.box("psdm" if kind == "n" else "nsdm", rail[0] - IMPLANT, rail[1] - IMPLANT, rail[2] + IMPLANT, y - 0.135)
+    d.cuts("licon", rail[0] + 0.12, rail[1] + 0.12, rail[2] - 0.12, rail[3] - 0.12)
+    d.box("li", *rail)
+    d.cuts("mcon", rail[0] + 0.06, rail[1] + 0.06, rail[2] - 0.06, rail[3] - 0.06)
+    d.box("m1", *rail)
+    if kind == "p":
+        d.box("nwell", rail[0] - NWELL_ENCLOSURE, rail[1] - NWELL_ENCLOSURE, rail[2] + NWELL_ENCLOSURE,
+              top + NWELL_ENCLOSURE + 0.6)
+    return rail, top
+
+
+def bias(d, x, top, pins):
+    """The bias and start-up devices on one row under the routing channel, the resistors beside
+    them and the decoupling and timing capacitors below. Returns the channel's top and the extent."""
+    tallest = max(w for name, w, *rest in BIAS_NFETS + BIAS_PFETS)
+    y = top - tallest - 1.2
+    nrail, ntop = logic_row(d, x, y, BIAS_NFETS, "n", pins)
+    prail, ptop = logic_row(d, nrail[2] + 2.0, y, BIAS_PFETS, "p", pins)
+    pins.append(("vdd", prail[2] - 0.3, prail[1] + 0.3, "m2"))
+    d.via(prail[2] - 0.3, prail[1] + 0.36, "m1", "m2", width=0.4, height=0.5)
+
+    # resistors hang from the channel beside the row
+    rx = prail[2] + 2.5
+    bottom = y - 1.0
+    for spec, first, second in ((RFEED, "vg", "gate"), (RSHIFT, "iref", "vg"), (RCAS, "iref", "vcas"),
+                                (RTIME, "enbuf", "ramp"), (RPRECHARGE, "enbuf", "pramp")):
+        model, width, length, count = spec
+        height = 2 * HEAD + snap(length / count)
+        resistor = poly_resistor(d, rx, top - 0.8 - height, model, width, length, count)
+        for (px, py), net in zip(resistor["ends"], (first, second)):
+            d.via(px, py, "m1", "m2", width=max(width, 0.32), height=0.5)
+            pins.append((net, px, py, "m2"))
+        rx = resistor["box"][2] + 1.5
+        bottom = min(bottom, resistor["box"][1])
+
+    # capacitors on one vss plate, top plates rising in metal4
+    mx = x
+    boxes = []
+    for side, net in ((CTIME_SIDE, "ramp"), (CVG_SIDE, "vg"), (CVCAS_SIDE, "vcas"), (CPRECHARGE_SIDE, "pramp")):
+        cap = mim(d, mx, bottom - 1.5 - side, side, side)
+        boxes.append(cap)
+        pins.append((net, cap[0] + side / 2, cap[3] - MIM_VIA_INSET, "m4"))
+        mx = cap[2] + 2.0
+    plate = (x - MIM_PLATE, min(b[1] for b in boxes) - MIM_PLATE, mx - 2.0 + MIM_PLATE, bottom - 1.5 + MIM_PLATE)
+    d.box("m3", *plate)
+    return dict(plate=plate, right=rx - 1.5, nrail=nrail)
+
+
+def channel(d, top, pins, order):
+    """Each net on its own metal3 track. Every pin rises or drops to its track in metal2, or in metal4
+    for capacitor plates and the gate, with a via at the crossing."""
+    tracks = {}
+    for k, net in enumerate(order):
+        y = top - TRACK - k * TRACK_PITCH
+        xs = [p[1] for p in pins if p[0] == net]
+        tracks[net] = y
+        d.box("m3", min(xs) - 0.3, y, max(xs) + 0.3, y + TRACK)
+    for net, x, y, layer in pins:
+        ty = tracks[net]
+        if layer == "m2":
+            low, high = sorted((y, ty + TRACK / 2))
+            d.box("m2", x - STUB / 2, low - 0.185, x + STUB / 2, high + 0.185)
+            d.box("via2", x - 0.1, ty + TRACK / 2 - 0.1, x + 0.1, ty + TRACK / 2 + 0.1)
+        else:
+            low, high = sorted((y, ty + TRACK / 2))
+            d.box("m4", x - 0.25, low - 0.25, x + 0.25, high + 0.25)
+            d.box("via3", x - 0.1, ty + TRACK / 2 - 0.1, x + 0.1, ty + TRACK / 2 + 0.1)
+    return tracks
+
+
+TRACKS = ["gate", "vg", "iref", "vcas", "vdd", "en", "enb", "enbuf", "ramp", "pramp", "late", "done", "early",
+          "bypass", "bypass_b", "byp_stack", "precharge_b", "pre_stack"]
+
+
+def check_stubs(pins, tracks):
+    """Vertical stubs of different nets on one layer must not come within spacing of each other."""
+    spans = []
+    for net, x, y, layer in pins:
+        half = STUB / 2 if layer == "m2" else 0.25
+        low, high = sorted((y, tracks[net] + TRACK / 2))
+        spans.append((layer, net, x - half, x + half, low - 0.25, high + 0.25))
+    for k, one in enumerate(spans):
+        for other in spans[k + 1:]:
+            space = 0.14 if one[0] == "m2" else 0.3
+            if one[0] == other[0] and one[1] != other[1] and one[2] < other[3] + space and other[2] < one[3] + space \
+                    and one[4] < other[5] and other[4] < one[5]:
+                raise ValueError(f"stubs of {one[1]} and {other[1]} meet at x {one[2]:.2f} and {other[2]:.2f}")
+
+
+def draw(path):
+    d = Drawing("lna_core")
+    arr = array(d, 0.0, 0.0, None)
+    caps = input_caps(d, arr)
+    out = load(d, arr)
+    ring = arr["ring"]
+
+    # routing channel under the upper half, bias devices under it
+    top = min(caps["cin"][1], caps["cex"][1] - MIM_PLATE, ring[1] - 1.0) - 1.6
+    bottom = top - len(TRACKS) * TRACK_PITCH
+    pins = []
+    block = bias(d, caps["cin"][0], bottom - 0.4, pins)
+    pins += [("vg", *arr["vg"], "m2"), ("iref", *arr["iref"], "m2"), ("gate", *caps["gate_down"], "m4")]
+    vcas_x = ring[2] + 1.0
+    d.box("m2", arr["vcas"][0] - 0.16, arr["vcas"][1] - 0.16, vcas_x + 0.14, arr["vcas"][1] + 0.16)
+    pins.append(("vcas", vcas_x, arr["vcas"][1], "m2"))
+    vdd_x = out["rdq"][2] + 0.6
+    d.box("m2", out["vdd"][0] - 0.25, out["vdd"][1] - 0.25, vdd_x + 0.14, out["vdd"][1] + 0.25)
+    pins.append(("vdd", vdd_x, out["vdd"][1], "m2"))
+    tracks = {net: top - TRACK - k * TRACK_PITCH for k, net in enumerate(TRACKS)}
+    check_stubs(pins, tracks)
+    channel(d, top, pins, TRACKS)
+
+    # outer tap ring and the vss joins to it
+    extent = d.cell.bounding_box()
+    edge = (extent[0][0] - 1.5, extent[0][1] - 1.5, extent[1][0] + 1.5, extent[1][1] + 1.5)
+    tap_ring(d, *edge)
+    d.box("m1", edge[0], block["nrail"][1], block["nrail"][0], block["nrail"][3])
+    plate = block["plate"]
+    d.box("m3", plate[0], edge[1], plate[2], plate[1])
+    d.stack(plate[0], edge[1] + 0.05, plate[2], edge[1] + 0.45, "m1", "m3")
+    d.box("m1", ring[2] - 0.5, ring[3] - 0.5, edge[2], ring[3])
+    ctune = out["ctune"]
+    d.box("m3", ctune[2] + MIM_PLATE, ctune[1] - MIM_PLATE, edge[2], ctune[1] + 2.0)
+    d.stack(edge[2] - 0.45, ctune[1] - MIM_PLATE, edge[2] - 0.05, ctune[1] + 2.0, "m1", "m3")
+
+    # labels
+    d.label("m3", "pad", caps["cin"][0] + 0.1, (caps["cin"][1] + caps["cin"][3]) / 2)
+    d.label("m4", "src", caps["src"][0] + 0.5, (caps["src"][1] + caps["src"][3]) / 2)
+    d.label("m4", "tank", out["tank"][0] + 0.5, (out["tank"][1] + out["tank"][3]) / 2)
+    d.label("m3", "out", out["cout"][0] - 0.1, (out["cout"][1] + out["cout"][3]) / 2)
+    for net in ("iref", "en", "vdd"):
+        xs = [p[1] for p in pins if p[0] == net]
+        d.label("m3", net, min(xs) - 0.15, tracks[net] + TRACK / 2)
+    d.label("m1", "vss", edge[0] + 0.25, (edge[1] + edge[3]) / 2)
+    d.label("m4", "gate", arr["gate"][0], arr["gate"][1])
+    d.label("m2", "vcas", vcas_x, arr["vcas"][1])
+    d.write(path)
+    return d
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
