@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG = signoff/lna.toml
 
 .PHONY: all setup function test noise-figure-tests signoff gmid p1db crossings plots sparam noise enable powerdown layout clean
@@ -26,6 +27,7 @@ gmid:
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+	$(PYTHON_EXE) layout/render.py build/gds/lna_core.gds doc/img/lna_core_layout.png
 
 p1db:
 	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0

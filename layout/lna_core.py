@@ -22,7 +22,7 @@ RFEED = ("xhigh", 0.35, 13.6, 2)
 RTIME = ("high", 0.35, 300.0, 12)
 RPRECHARGE = ("high", 0.35, 230.0, 10)
 
-# bias block transistors: name, kind, width, length, drain, gate, source
+# bias and start-up transistors: name, width, length, drain, gate, source
 BIAS_NFETS = [
     ("inv_en_n", 0.84, 0.15, "enb", "en", "vss"),
     ("inv_buf_n", 0.84, 0.15, "enbuf", "enb", "vss"),
@@ -89,8 +89,6 @@ NWELL_ENCLOSURE = 0.18
 HEAD = 2.08           # poly resistor head past the body
 MIM_VIA_INSET = 0.2
 MIM_PLATE = 0.2       # metal3 past the capm edge
-MIM_CLEAR = 1.4       # other metal3 from a capm
-
 
 
 def snap(value):
@@ -206,21 +204,17 @@ def band_y(row, side):
     return row["y1"] + BAND_GAP if side > 0 else row["y0"] - BAND_GAP - BAND
 
 
-def gate_bar(d, row, x0, x1, side, strap=True):
+def gate_bar(d, row, x0, x1, side):
     """Poly bar joining the fingers under it at one end, contacted along its length, with a metal1 strap."""
     y = band_y(row, side)
     d.box("poly", x0, y, x1, y + BAND)
-    for gx0, gx1, net, index in row["gates"]:
-        if gx0 >= x0 - 1e-6 and gx1 <= x1 + 1e-6:
-            if side > 0:
-                d.box("poly", gx0, row["y1"], gx1, y + 0.01)
-            else:
-                d.box("poly", gx0, y + BAND - 0.01, gx1, row["y0"])
+    for gate in row["gates"]:
+        if gate[0] >= x0 - 1e-6 and gate[1] <= x1 + 1e-6:
+            finger_to_band(d, row, gate, side)
     d.cuts("licon", x0 + 0.05, y + 0.08, x1 - 0.05, y + BAND - 0.08)
     d.box("li", x0, y + 0.08, x1, y + BAND - 0.08)
-    if strap:
-        d.cuts("mcon", x0 + 0.06, y + 0.08, x1 - 0.06, y + BAND - 0.08)
-        d.box("m1", x0, y + 0.02, x1, y + BAND - 0.02)
+    d.cuts("mcon", x0 + 0.06, y + 0.08, x1 - 0.06, y + BAND - 0.08)
+    d.box("m1", x0, y + 0.02, x1, y + BAND - 0.02)
 
 
 def band_npc(d, row, side):
@@ -309,9 +303,9 @@ def poly_resistor(d, x, y, model, width, length, count, spacing=0.48):
     return dict(ends=ends, box=(x - 0.46, y - 0.2, x1 + 0.46, y + total + 0.2))
 
 
-def tap_ring(d, x0, y0, x1, y1, width=0.5, kind="p"):
-    """A tap ring with li and metal1 all round, the given box being its outer edge."""
-    implant = "psdm" if kind == "p" else "nsdm"
+def tap_ring(d, x0, y0, x1, y1, width=0.5):
+    """A p+ tap ring with li and metal1 all round, the given box being its outer edge."""
+    implant = "psdm"
     for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
                                (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
         d.box("tap", bx0, by0, bx1, by1)
@@ -331,7 +325,7 @@ def finger_islands(fingers, outer, inner, gate, dummy_net):
     return strips, [dummy_net] + [gate] * fingers + [dummy_net]
 
 
-def array(d, xc, y, pins):
+def array(d, xc, y):
     """M1 and MR in one row, M2 and MC in the row above, each replica at the centre of its row."""
     half1, half2 = M1_FINGERS // 2, M2_FINGERS // 2
     m1_islands = [finger_islands(half1, "src", "x", "gate", "src"),
@@ -347,7 +341,8 @@ def array(d, xc, y, pins):
         band_npc(d, row, 1)
         band_npc(d, row, -1)
 
-    # dummies: gate tied to the island's edge strip, so that drain, gate and source are one net
+    # dummies: gate tied to the island's edge strip. LVS drops a dummy only when drain, gate and
+    # source are one net, so a gate on vss beside a src or tank strip would stay as a device
     for row, side in ((lower, 1), (upper, -1)):
         for gate in row["gates"]:
             island = [s for s in row["strips"] if s[2] == gate[3]]
@@ -392,8 +387,8 @@ def array(d, xc, y, pins):
             d.box("m2", x - 0.16, band_y(row, -1), x + 0.16, band_y(row, 1) + BAND)
         return left, right
 
-    gate_left, gate_right = connect(lower, "gate", 1)
-    vcas_left, vcas_right = connect(upper, "vcas", -1)
+    gate_left = connect(lower, "gate", 1)[0]
+    vcas_right = connect(upper, "vcas", -1)[1]
 
     # strips up to their buses
     def strip_vias(row, nets, y0, y1, up_to_m3):
@@ -451,21 +446,18 @@ def array(d, xc, y, pins):
     d.box("m3", lower["x0"] - 0.3, a + 0.1, lower["x1"] + 0.3, a + 2.6)
     d.box("m3", upper["x0"] - 0.3, b + 1.6, upper["x1"] + 0.3, b + M2_W)
     return dict(lower=lower, upper=upper, ring=ring, gate=(gate_left, band_y(lower, 1) + BAND / 2),
-                vcas=(vcas_right, band_y(upper, 1) + BAND / 2), vg=(vg_x, ring[1] - 1.0), iref=(iref_x, ring[1] - 1.0),
-                src=(lower["x0"] - 0.3, a + 0.1, lower["x1"] + 0.3, a + 2.6),
-                tank=(upper["x0"] - 0.3, b + 1.6, upper["x1"] + 0.3, b + M2_W))
+                vcas=(vcas_right, band_y(upper, 1) + BAND / 2), vg=(vg_x, ring[1] - 1.0), iref=(iref_x, ring[1] - 1.0))
 
 
 # input capacitors and load
 
-def join_plates(d, boxes):
-    """Metal4 between the top plates of neighbouring capacitors."""
+def join_plates(d, one, other):
+    """Metal4 between the top plates of two capacitors side by side or one above the other."""
     inset = MIM_VIA_INSET
-    for one, other in zip(boxes, boxes[1:]):
-        if abs(one[1] - other[1]) < 1e-6:
-            d.box("m4", one[2] - inset, one[1] + inset, other[0] + inset, one[3] - inset)
-        else:
-            d.box("m4", one[0] + inset, one[3] - inset, one[2] - inset, other[1] + inset)
+    if abs(one[1] - other[1]) < 1e-6:
+        d.box("m4", min(one[2], other[2]) - inset, one[1] + inset, max(one[0], other[0]) + inset, one[3] - inset)
+    else:
+        d.box("m4", one[0] + inset, min(one[3], other[3]) - inset, one[2] - inset, max(one[1], other[1]) + inset)
 
 
 def input_caps(d, arr):
@@ -486,20 +478,22 @@ def input_caps(d, arr):
     d.box("m4", cex[0] + 1.0, gy - 0.3, gx + 0.19, gy + 0.3)
     d.box("m4", cex[0] + 1.0, cex[3] - 1.0, cex[2] - 1.0, gy + 0.3)
 
-    # Cin, four units in two columns on one bottom plate
-    gap = 2.0
-    right = cex[0] - 2.5
-    units = []
-    for column in (1, 0):
-        for row in (0, 1):
-            x = right - (column + 1) * CIN_SIDE - column * gap
-            y = cex[1] + row * (CIN_SIDE + gap)
-            units.append(mim(d, x, y, CIN_SIDE, CIN_SIDE))
-    plate = (min(u[0] for u in units) - MIM_PLATE, min(u[1] for u in units) - MIM_PLATE,
-             max(u[2] for u in units) + MIM_PLATE, max(u[3] for u in units) + MIM_PLATE)
+    # Cin, in two columns on one bottom plate
+    gap, rows = 2.0, math.ceil(CIN_COUNT / 2)
+    units = {}
+    for k in range(CIN_COUNT):
+        column, row = divmod(k, rows)
+        x = cex[0] - 2.5 - (column + 1) * CIN_SIDE - column * gap
+        units[column, row] = mim(d, x, cex[1] + row * (CIN_SIDE + gap), CIN_SIDE, CIN_SIDE)
+    for (column, row), unit in units.items():
+        for other in ((column + 1, row), (column, row + 1)):
+            if other in units:
+                join_plates(d, unit, units[other])
+    boxes = units.values()
+    plate = (min(u[0] for u in boxes) - MIM_PLATE, min(u[1] for u in boxes) - MIM_PLATE,
+             max(u[2] for u in boxes) + MIM_PLATE, max(u[3] for u in boxes) + MIM_PLATE)
     d.box("m3", *plate)
-    join_plates(d, [units[0], units[1], units[3], units[2]])
-    d.box("m4", units[1][2] - MIM_VIA_INSET, gy - 0.3, cex[0] + 1.0, gy + 0.3)
+    d.box("m4", units[0, 0][2] - MIM_VIA_INSET, gy - 0.3, cex[0] + 1.0, gy + 0.3)
     return dict(cex=cex, cin=plate, src=src, gate_down=(cex[0] + 1.0 + 0.5, cex[1]))
 
 
@@ -514,7 +508,7 @@ def load(d, arr):
     cout = mim(d, xc - COUT_SIDE / 2, base, COUT_SIDE, COUT_SIDE)
     ctune = mim(d, cout[2] + 2.5, base, CTUNE_SIDE, CTUNE_SIDE)
     d.box("m4", xc - 4.0, tank[1], xc + 4.0, base + 1.0)
-    join_plates(d, [cout, ctune])
+    join_plates(d, cout, ctune)
 
     # Rdq between the tank bus and vdd
     model, width, length, count = RDQ
@@ -579,18 +573,18 @@ def logic_row(d, x, y, devices, kind, pins):
 
 def bias(d, x, top, pins):
     """The bias and start-up devices on one row under the routing channel, the resistors beside
-    them and the decoupling and timing capacitors below. Returns the channel's top and the extent."""
+    them and the decoupling and timing capacitors below."""
     tallest = max(w for name, w, *rest in BIAS_NFETS + BIAS_PFETS)
     y = top - tallest - 1.2
-    nrail, ntop = logic_row(d, x, y, BIAS_NFETS, "n", pins)
-    prail, ptop = logic_row(d, nrail[2] + 2.0, y, BIAS_PFETS, "p", pins)
+    nrail = logic_row(d, x, y, BIAS_NFETS, "n", pins)[0]
+    prail = logic_row(d, nrail[2] + 2.0, y, BIAS_PFETS, "p", pins)[0]
     pins.append(("vdd", prail[2] - 0.3, prail[1] + 0.3, "m2"))
     d.via(prail[2] - 0.3, prail[1] + 0.36, "m1", "m2", width=0.4, height=0.5)
 
     # resistors hang from the channel beside the row
     rx = prail[2] + 2.5
-    bottom = y - 1.0
-    for spec, first, second in ((RFEED, "vg", "gate"), (RSHIFT, "iref", "vg"), (RCAS, "iref", "vcas"),
+    above = [nrail, prail]
+    for spec, first, second in ((RFEED, "vg", "gate"), (RCAS, "iref", "vcas"), (RSHIFT, "iref", "vg"),
                                 (RTIME, "enbuf", "ramp"), (RPRECHARGE, "enbuf", "pramp")):
         model, width, length, count = spec
         height = 2 * HEAD + snap(length / count)
@@ -599,19 +593,18 @@ def bias(d, x, top, pins):
             d.via(px, py, "m1", "m2", width=max(width, 0.32), height=0.5)
             pins.append((net, px, py, "m2"))
         rx = resistor["box"][2] + 1.5
-        bottom = min(bottom, resistor["box"][1])
+        above.append(resistor["box"])
 
-    # capacitors on one vss plate, top plates rising in metal4
+    # capacitors: Ctime beside the resistors, the rest under the row, each as high as what is over it allows
+    caps = [mim(d, rx + 0.5, top - 1.6 - CTIME_SIDE, CTIME_SIDE, CTIME_SIDE)]
+    pins.append(("ramp", caps[0][0] + CTIME_SIDE / 2, caps[0][3] - MIM_VIA_INSET, "m4"))
     mx = x
-    boxes = []
-    for side, net in ((CTIME_SIDE, "ramp"), (CVG_SIDE, "vg"), (CVCAS_SIDE, "vcas"), (CPRECHARGE_SIDE, "pramp")):
-        cap = mim(d, mx, bottom - 1.5 - side, side, side)
-        boxes.append(cap)
-        pins.append((net, cap[0] + side / 2, cap[3] - MIM_VIA_INSET, "m4"))
-        mx = cap[2] + 2.0
-    plate = (x - MIM_PLATE, min(b[1] for b in boxes) - MIM_PLATE, mx - 2.0 + MIM_PLATE, bottom - 1.5 + MIM_PLATE)
-    d.box("m3", *plate)
-    return dict(plate=plate, right=rx - 1.5, nrail=nrail)
+    for side, net in ((CVG_SIDE, "vg"), (CVCAS_SIDE, "vcas"), (CPRECHARGE_SIDE, "pramp")):
+        over = [b[1] for b in above if b[0] < mx + side + 1.5 and b[2] > mx - 1.5]
+        caps.append(mim(d, mx, min(over) - 1.5 - side, side, side))
+        pins.append((net, mx + side / 2, caps[-1][3] - MIM_VIA_INSET, "m4"))
+        mx += side + 2.0
+    return dict(caps=caps, nrail=nrail)
 
 
 def channel(d, top, pins, order):
@@ -657,7 +650,7 @@ def check_stubs(pins, tracks):
 
 def draw(path):
     d = Drawing("lna_core")
-    arr = array(d, 0.0, 0.0, None)
+    arr = array(d, 0.0, 0.0)
     caps = input_caps(d, arr)
     out = load(d, arr)
     ring = arr["ring"]
@@ -683,9 +676,9 @@ def draw(path):
     edge = (extent[0][0] - 1.5, extent[0][1] - 1.5, extent[1][0] + 1.5, extent[1][1] + 1.5)
     tap_ring(d, *edge)
     d.box("m1", edge[0], block["nrail"][1], block["nrail"][0], block["nrail"][3])
-    plate = block["plate"]
-    d.box("m3", plate[0], edge[1], plate[2], plate[1])
-    d.stack(plate[0], edge[1] + 0.05, plate[2], edge[1] + 0.45, "m1", "m3")
+    for cap in block["caps"]:
+        d.box("m3", cap[0] - MIM_PLATE, edge[1], cap[2] + MIM_PLATE, cap[1])
+        d.stack(cap[0] - MIM_PLATE, edge[1] + 0.05, cap[2] + MIM_PLATE, edge[1] + 0.45, "m1", "m3")
     d.box("m1", ring[2] - 0.5, ring[3] - 0.5, edge[2], ring[3])
     ctune = out["ctune"]
     d.box("m3", ctune[2] + MIM_PLATE, ctune[1] - MIM_PLATE, edge[2], ctune[1] + 2.0)
