@@ -15,34 +15,34 @@ xlg rf_in pad_in board_lg
 xdut pad_in out iref en vdd 0 lna
 xmix out 0 board_mixer
 
+* test current across rfeed, open in the noise runs
+ifeed xdut.xcore.xbias.vg xdut.xcore.gate dc 0 ac 0
+
 .control
 set num_threads=1
 set numdgt=12
 op
 
-* rfeed body to head ratio from the signal across it
-* the kit models the xhigh_po body as a behavioural source, which is silent in .noise,
-* so its thermal noise is added from a head's, scaled by the body to head resistance ratio
-ac lin 1 915e6 915e6
-let head = v(xdut.xcore.xbias.vg) - v(xdut.xcore.xbias.xrfeed.t1)
-let body = v(xdut.xcore.xbias.xrfeed.t1) - v(xdut.xcore.xbias.xrfeed.t2)
-let ratio = mag(body/head)
-set body_ratio = $&ratio
-echo "rfeed_body_ratio = $body_ratio"
-
 * band, and the curve for the datasheet around it
 noise v(out) vsig lin 401 700e6 1100e6 1
 setplot noise1
-let body_noise = $body_ratio * onoise_r.xdut.xcore.xbias.xrfeed.rend1^2
-let onoise_total = sqrt(onoise_spectrum^2 + body_noise)
-let inoise_total = inoise_spectrum * onoise_total / onoise_spectrum
-wrdata noise_band.dat inoise_total onoise_total
+wrdata noise_band.dat inoise_spectrum onoise_spectrum
 
 * contributors
 noise v(out) vsig lin 1 915e6 915e6 1
-let body_noise = $body_ratio * onoise_r.xdut.xcore.xbias.xrfeed.rend1^2
-let onoise_r.xdut.xcore.xbias.xrfeed.body = sqrt(body_noise)
-let onoise_spectrum = sqrt(onoise_spectrum^2 + body_noise)
 print all > noise_parts.txt
+
+* rfeed's body is a behavioural source in the kit, silent in .noise. its noise is added
+* afterwards from the transimpedance seen by 1 a across rfeed and rfeed's resistance,
+* read at 10 hz where rfeed is the gate's only return
+alter vsig acmag=0
+alter ifeed acmag=1
+ac lin 1 10 10
+let feed_ohm_now = mag(v(xdut.xcore.gate) - v(xdut.xcore.xbias.vg))
+set feed_ohm = $&feed_ohm_now
+ac lin 401 700e6 1100e6
+let feed_z = mag(v(out))
+let feed_ohm = 0*feed_z + $feed_ohm
+wrdata noise_feed.dat feed_z feed_ohm
 .endc
 .end

@@ -232,3 +232,111 @@ def test_both_files_in_one_call(divider):
     ))
     assert set(found) == {"nf_max_db", "nf_915_db", "gain_915_db", "share_series_pct", "share_other_pct"}
 
+
+
+# shares by the devices of a core netlist
+
+RULES = ["--device", "input=nch:gate,xin_tail", "--device", "cascode=nch:out",
+         "--device", "load=^r$:supply,out", "--group", "rest=xdut\\."]
+
+
+def core_shares(directory, case, rules=RULES, netlist=None):
+    directory.mkdir(exist_ok=True)
+    contributors = run_ngspice((CASES / case).read_text(), directory, "contributors.txt")
+    return run_measure(
+        "--shares", contributors, "--source", "^rs$",
+        "--netlist", netlist or CASES / case, "--core", "xdut=amp", *rules,
+    )
+
+
+def test_nested_and_flat_cores_give_the_same_shares(tmp_path):
+    # the nested case names its inner nets xin.tail, so its rule nets are the top's only
+    rules = ["--device", "input=nch:gate", "--device", "cascode=nch:out",
+             "--device", "load=^r$:supply,out", "--group", "rest=xdut\\."]
+    nested = figures(core_shares(tmp_path / "nested", "core_hierarchical.sp", rules))
+    flat = figures(core_shares(tmp_path / "flat", "core_flat.sp", rules))
+    assert nested.keys() == flat.keys()
+    for name in nested:
+        assert nested[name] == pytest.approx(flat[name], abs=0.01), name
+    assert nested["share_input_pct"] > 10 and nested["share_cascode_pct"] > 0.1
+    assert nested["share_load_pct"] > 10 and nested["share_rest_pct"] > 1
+
+
+def test_device_rules_follow_nets_not_names(tmp_path):
+    (tmp_path / "run").mkdir()
+    contributors = run_ngspice((CASES / "core_flat.sp").read_text(), tmp_path / "run", "contributors.txt")
+    vectors = {name: float(value) ** 2 for name, value in
+               re.findall(r"^(\S+) = (\S+)$", contributors.read_text(), re.M)}
+    parts = {
+        "input": vectors["onoise.m.xdut.m7"],
+        "cascode": vectors["onoise.m.xdut.m4"],
+        "load": vectors["onoise_r.xdut.r9"],
+        "rest": vectors["onoise_r.xdut.r3"],
+    }
+    found = figures(core_shares(tmp_path, "core_flat.sp"))
+    added = sum(parts.values())
+    for name, power in parts.items():
+        assert found[f"share_{name}_pct"] == pytest.approx(100 * power / added, abs=0.05), name
+
+
+def test_device_rule_matching_nothing_fails(tmp_path):
+    rules = RULES + ["--device", "ghost=pch:gate"]
+    failure(core_shares(tmp_path, "core_flat.sp", rules), r"device rule ghost matches no device")
+
+
+def test_generator_outside_the_netlist_fails(tmp_path):
+    # the flat netlist has no xin or xcas, so the nested run's devices belong to nothing
+    failure(core_shares(tmp_path, "core_hierarchical.sp", netlist=CASES / "core_flat.sp"),
+            r"belongs to no device")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    failure(core_shares(tmp_path, "core_flat.sp", netlist=CASES / "core_garbled.sp"), r"has no \.ends")
+
+
+def test_missing_netlist_fails(tmp_path):
+    failure(core_shares(tmp_path, "core_flat.sp", netlist=tmp_path / "absent.sp"), r"cannot read")
+
+
+# a feed resistor whose body the kit leaves silent
+
+@pytest.fixture(scope="module")
+def feed_run(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("feed")
+    deck = (CASES / "feed_shunt.sp").read_text().replace("${feed}", str(CASES / "feed_resistor.sp"))
+    run_ngspice(deck, directory, "noise_feed.dat")
+    return directory
+
+
+def feed_measure(directory, *extra):
+    return run_measure(
+        directory / "noise_band.dat", "--temp-c", 16.85, "--shares", directory / "contributors.txt",
+        "--source", "^rs$", "--netlist", CASES / "feed_shunt.sp", "--core", "xdut=pad",
+        "--device", "feed=feedres:in", *extra,
+    )
+
+
+def test_feed_body_is_added(feed_run):
+    # a 1 kohm shunt across 50 ohm gives F = 1 + 50/1000, its heads alone 1 + 50*20/1000^2
+    found = figures(feed_measure(feed_run, "--feed", feed_run / "noise_feed.dat", "--feed-group", "feed"))
+    assert found["nf_max_db"] == pytest.approx(10 * math.log10(1.05), abs=0.005)
+    assert found["nf_915_db"] == pytest.approx(10 * math.log10(1.05), abs=0.005)
+    assert found["feed_ohm"] == pytest.approx(1000, rel=1e-3)
+    assert found["share_feed_pct"] == pytest.approx(100, abs=0.01)
+
+
+def test_feed_heads_alone_without_the_body(feed_run):
+    found = figures(feed_measure(feed_run))
+    assert found["nf_max_db"] == pytest.approx(10 * math.log10(1.001), abs=0.002)
+
+
+def test_feed_on_other_frequencies_fails(feed_run, tmp_path):
+    shifted = tmp_path / "shifted.dat"
+    rows = [line.split() for line in (feed_run / "noise_feed.dat").read_text().splitlines() if line.strip()]
+    shifted.write_text("".join(f"{float(a) + 1e6} {b} {float(c) + 1e6} {d}\n" for a, b, c, d in rows))
+    failure(feed_measure(feed_run, "--feed", shifted, "--feed-group", "feed"), r"frequencies differ")
+
+
+def test_feed_group_must_be_a_device_rule(feed_run):
+    result = feed_measure(feed_run, "--feed", feed_run / "noise_feed.dat", "--feed-group", "lg")
+    assert result.returncode != 0 and "must name a --device rule" in result.stderr
