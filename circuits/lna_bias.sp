@@ -32,14 +32,15 @@ xoff_vcas vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xoff_iref iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * one-shot timing
-* 300 kohm and 2 pf give a pulse of 330 ns at tt, 240 to 480 ns over the corners.
-* the precharge window uses the same resistor type with a quarter of the capacitance,
+* 300 kohm and 2.6 pf give a pulse of 420 ns at tt, 310 to 570 ns over the corners (oneshot
+* testbench, schematic), which leaves ss_cold 300 ns of bypass after the boost window.
+* the boost window uses the same resistor type with 0.44 of the capacitance (160 ns at tt),
 * so the two track. reset switches empty both capacitors in power-down
 xrtime enbuf ramp vss sky130_fd_pr__res_high_po w=0.35 l=300
-xctime ramp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xctime ramp vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xreset ramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrprecharge enbuf pramp vss sky130_fd_pr__res_high_po w=0.35 l=230
-xcprecharge pramp vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcprecharge pramp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xpreset pramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp detectors, long channel to limit crossbar current on the slow ramps
@@ -71,11 +72,20 @@ xpre_p2 precharge_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=
 xbypass_n vg bypass gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbypass_p vg bypass_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* precharge of vg and the gate
-* sized to overshoot slightly at ss_cold. the replica pulls an overshoot back within tens of ns,
-* while an undershoot is only made up at 10 ua. vcas has no precharge, since the reference fills
-* it in about 100 ns without overshoot and any excess would drain into vg through rshift
-xcharge_vg vg precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* start-up boost
+* during the window rboost feeds vg from vdd, and five extra replica fingers beside mr sink
+* the boost, so vg heads for a level near its final one rather than for vdd. the core current
+* then stays close to its final value, and little is left for the replica to settle once the
+* window closes. vcas still has no precharge, since the window is long enough for the
+* reference and rshift to fill it
+* l=0.3, since a 0.15 um switch leaks into vg at ff_hot and the core multiplies that by 44
+xboost_p boost precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 21 kohm, which with the switch's 3.5 kohm gives about 45 ua at the end of the window at tt
+xrboost boost vg vss sky130_fd_pr__res_high_po w=0.35 l=20
+* five fingers of m1's size, so they and mr carry about (10 + 45)/6 ua each during the window
+xsink vg vg sink vss sky130_fd_pr__nfet_01v8 w=27.5 l=0.3 nf=5 ad=4.79 as=4.79 pd=34.74 ps=34.74
+* about 10 mv across it at the 45 ua of the sinks
+xsink_on sink early vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring estimates
 cw_vg vg vss 5f
@@ -86,4 +96,6 @@ cw_enb enb vss 3f
 cw_enbuf enbuf vss 3f
 cw_bypass bypass vss 2f
 cw_precharge precharge_b vss 2f
+cw_boost boost vss 2f
+cw_sink sink vss 2f
 .ends lna_bias
