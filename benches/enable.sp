@@ -1,4 +1,4 @@
-* enable: bias start-up, supply power and re-enable
+* enable: bias start-up, supply surge, supply power and re-enable
 .include benches/board.sp
 .include circuits/spiral.sp
 .include circuits/lna_core.sp
@@ -19,7 +19,7 @@ xmix out 0 board_mixer
 
 .control
 set num_threads=1
-save vdd#branch vdd iref out xdut.xcore.gate xdut.xcore.xbias.bypass xdut.xcore.xbias.precharge_b
+save vdd#branch vdd iref out xdut.xcore.gate
 
 * gear, because trapezoidal integration at a 2 ns step keeps the tanks ringing
 * and the supply current then never settles numerically
@@ -36,31 +36,26 @@ let idd_restart = 1e99
 let iref_avg = 1e99
 let gate_1us = 1e99
 let gate_final = 1e99
-let pulse_end = 1e99
-let precharge_end = 1e99
 let out_avg = 1e99
 
 * first enable
 meas tran vdd_avg avg v(vdd) from=9u to=10u
 meas tran idd_final avg vdd#branch from=9u to=10u
 meas tran idd_start find vdd#branch at=1.5u
-meas tran idd_peak min vdd#branch from=0.5u to=1.5u
 meas tran iref_avg avg v(iref) from=9u to=10u
 meas tran out_avg avg v(out) from=9u to=10u
 meas tran gate_1us find v(xdut.xcore.gate) at=1u
 meas tran gate_final avg v(xdut.xcore.gate) from=9u to=10u
 
-* one-shot
-let half = vdd_avg/2
-meas tran pulse_end when v(xdut.xcore.xbias.bypass)=$&half fall=1 from=0.5u
-meas tran precharge_end when v(xdut.xcore.xbias.precharge_b)=$&half rise=1 from=0.5u
-
 * re-enable
 meas tran idd_final2 avg vdd#branch from=15u to=16u
 meas tran idd_restart find vdd#branch at=13u
 
+* surge over the whole run, both enables and the disable
+meas tran idd_peak min vdd#branch from=0 to=16u
+
 let failed = 0
-foreach name vdd_avg idd_final idd_start idd_peak iref_avg gate_1us gate_final pulse_end precharge_end idd_final2 idd_restart out_avg
+foreach name vdd_avg idd_final idd_start idd_peak iref_avg gate_1us gate_final idd_final2 idd_restart out_avg
   if $name >= 1e98
     echo "error: measure $name did not run"
     let failed = 1
@@ -70,13 +65,16 @@ if failed > 0
   quit 1
 end
 
+* time to 2%, the last time before the disable when the supply current was more than 2% off
+let error = abs(vdd#branch - idd_final)/abs(idd_final)
+let outside = (error gt 0.02) * (time lt 10e-6) * time
+let settle_ns = 1e9*(vecmax(outside) - 0.5e-6)
+
 * figures
 let power_uw = -1e6*vdd_avg*idd_final
 let settle_error_pct = 100*abs(idd_start - idd_final)/abs(idd_final)
 let reenable_error_pct = 100*abs(idd_restart - idd_final2)/abs(idd_final2)
 let peak_ma = -1e3*idd_peak
-let pulse_ns = 1e9*(pulse_end - 0.5e-6)
-let precharge_ns = 1e9*(precharge_end - 0.5e-6)
 let mixer_dc_ua = 1e6*abs(out_avg)/2e3
 echo "power_uw = $&power_uw"
 echo "mixer_dc_ua = $&mixer_dc_ua"
@@ -86,8 +84,7 @@ echo "iref_v = $&iref_avg"
 echo "gate_1us_v = $&gate_1us"
 echo "gate_final_v = $&gate_final"
 echo "peak_ma = $&peak_ma"
-echo "pulse_ns = $&pulse_ns"
-echo "precharge_ns = $&precharge_ns"
+echo "settle_ns = $&settle_ns"
 
 * waveform for the start-up plot
 wrdata enable_wave.txt vdd#branch v(xdut.xcore.gate)

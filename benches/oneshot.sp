@@ -1,0 +1,55 @@
+* oneshot: length of the start-up pulse and of the boost window
+.include benches/board.sp
+.include circuits/spiral.sp
+.include circuits/lna_core.sp
+.include circuits/lna.sp
+
+vdd vdd 0 {vdd}
+xiref iref 0 board_iref
+
+* enable at 0.5 us
+ven drive 0 PULSE(0 {vdd} 0.5u 1n 1n 10u 20u)
+xen drive en board_enable
+
+vsig emf 0 dc 0
+xport emf rf_in board_port
+xlg rf_in pad_in board_lg
+xdut pad_in out iref en vdd 0 lna
+xmix out 0 board_mixer
+
+.control
+set num_threads=1
+
+* these nets lie inside the bias block, which a drawn core does not label, so no row
+* reads this testbench
+save vdd xdut.xcore.xbias.bypass xdut.xcore.xbias.precharge_b
+tran 1n 2u 0 2n
+
+* a meas that fails keeps the old value of its vector, so each starts from a sentinel
+let vdd_avg = 1e99
+let pulse_end = 1e99
+let precharge_end = 1e99
+
+meas tran vdd_avg avg v(vdd) from=1u to=2u
+let half = vdd_avg/2
+meas tran pulse_end when v(xdut.xcore.xbias.bypass)=$&half fall=1 from=0.5u
+meas tran precharge_end when v(xdut.xcore.xbias.precharge_b)=$&half rise=1 from=0.5u
+
+let failed = 0
+foreach name vdd_avg pulse_end precharge_end
+  if $name >= 1e98
+    echo "error: measure $name did not run"
+    let failed = 1
+  end
+end
+if failed > 0
+  quit 1
+end
+
+* figures
+let pulse_ns = 1e9*(pulse_end - 0.5e-6)
+let precharge_ns = 1e9*(precharge_end - 0.5e-6)
+echo "pulse_ns = $&pulse_ns"
+echo "precharge_ns = $&precharge_ns"
+.endc
+.end
