@@ -47,3 +47,28 @@ Supply current ringing in the enable bench
 ------------------------------------------
 
 With trapezoidal integration at a 2 ns step, the supply current rang at 0.8 uA rms long after start-up. A run at a 20 ps step from the operating point showed no real oscillation. The enable bench uses Gear integration, and its figures change by under 0.005% at a 0.5 ns step.
+
+Start-up surge of 9.7 mA at ff_hot
+----------------------------------
+
+The pfet precharge drove vg open loop towards VDD, so M1's gate reached 1.25 V against a final 0.63 V and the supply current peaked at 9.7 mA at ff_hot (5.8 mA at tt). The pfet was replaced by a boost referred to the replica: during the window a 21 kohm resistor feeds vg from VDD while five switched fingers of M1's size beside MR sink the boost, so vg heads for a level near its final one. The peak is now 0.68 mA at ff_hot.
+
+Resistor boost alone misses at the corner extremes
+--------------------------------------------------
+
+A boost resistor into vg with only MR to sink it gave a current that spread about two to one between ss_cold and ff_hot. At 40 kohm ss_cold settled only to 3.8% while ff_hot peaked at 1.2 mA, and at 30 kohm ff_hot peaked at 1.78 mA while ss_cold settled to 1.4%. Sinking the boost in switched replica fingers removed the spread, since vg then follows the replica's own gate voltage.
+
+Settle error of 3.6% at ss_cold with a 70 ns boost window
+---------------------------------------------------------
+
+vcas was still 200 mV low when the boost window closed, and the 10 uA reference then had to fill it while vg sagged. The window was lengthened to about 160 ns at tt (24 x 24 um timing MIM) and the bypass pulse to about 420 ns (36 x 36 um), so ss_cold keeps 300 ns of bypass after the boost.
+
+Peak of 1.4 mA at ff_hot with the sinks on the boost switch's control
+-----------------------------------------------------------------------
+
+With the sink fingers switched by precharge_b, they turned off before the boost pfet did, and the last of the boost current went into vg with nothing to sink it. The sinks now have their own switch on early.
+
+Core current 0.15% high at ff_hot from a short boost switch
+-----------------------------------------------------------
+
+A 0.15 um boost pfet leaked into vg at ff_hot, and the mirror multiplies that by 44. The switch is now 2/0.3.
