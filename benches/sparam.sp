@@ -31,8 +31,20 @@ let gate_v = v(xdut.xcore.gate)
 echo "idd_ua = $&idd_ua"
 echo "gate_v = $&gate_v"
 
+* spiral shunt capacitance as simulated, both ends
+let ls_shunt_ff = 1e15*(@c.xdut.xls.ca[capacitance] + @c.xdut.xls.cb[capacitance])
+let ld_shunt_ff = 1e15*(@c.xdut.xld.ca[capacitance] + @c.xdut.xld.cb[capacitance])
+echo "ls_shunt_ff = $&ls_shunt_ff"
+echo "ld_shunt_ff = $&ld_shunt_ff"
+
 * gain and match with the real load, over the band and the datasheet's span
 ac lin 1001 500e6 1500e6
+
+* a meas that fails keeps the old value of its vector, so each starts from a sentinel
+let s11_max_db = 1e99
+let gain_db = 1e99
+let gain_pad_db = 1e99
+
 let s11_db = db(2*v(rf_in) - 1)
 meas ac s11_max_db max s11_db from=902e6 to=928e6
 let gain = db(v(out)/v(rf_in))
@@ -41,12 +53,34 @@ let gain_pad = db(v(out)/v(pad_in))
 meas ac gain_pad_db find gain_pad at=915e6
 wrdata sparam_wide.dat s11_db gain
 
+let failed = 0
+foreach name s11_max_db gain_db gain_pad_db
+  if $name >= 1e98
+    echo "error: measure $name did not run"
+    let failed = 1
+  end
+end
+if failed > 0
+  quit 1
+end
+
 * stability of the two-port
 sp dec 400 10e6 6e9
+let k_min = 1e99
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
 meas sp k_min min k
-let k_min_mhz = real(frequency[vecmin(k)])/1e6
+
+if k_min >= 1e98
+  echo "error: measure k_min did not run"
+  quit 1
+end
+
+* frequency of the minimum by index search, since vecmin returns a value.
+* meas keeps seven digits, so the sample nearest its result is taken
+let distance = abs(k - k_min)
+let away = 1e99*(distance gt vecmin(distance))
+let k_min_mhz = vecmin(real(frequency) + away)/1e6
 echo "k_min_mhz = $&k_min_mhz"
 wrdata stability.dat k
 .endc
