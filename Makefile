@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
 
-.PHONY: all setup function test noise-figure-tests signoff gmid p1db crossings plots sparam noise enable powerdown clean
+.PHONY: all setup function test noise-figure-tests signoff gmid spirals p1db crossings plots sparam noise enable powerdown clean
 
 all: setup function
 
@@ -22,6 +22,11 @@ signoff:
 
 gmid:
 	$(PYTHON) sizing/gmid.py
+
+spirals:
+	mkdir -p build
+	$(PYTHON) sizing/spirals.py > build/spirals.txt
+	mv build/spirals.txt sizing/spirals.txt
 
 p1db:
 	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0
