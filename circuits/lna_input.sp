@@ -1,13 +1,15 @@
 .subckt lna_input pad gate src drain vss
 
-* dc block, 5.1 pf or 8.5 x ctot, so its spread barely moves the match
+* dc block, 5.1 pf or 10 x ctot, so its spread barely moves the match
 xcin1 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin2 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin3 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin4 pad gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* added gate-source cap, 0.15 pf or 25% of ctot (0.59 pf with cgs and miller cgd)
-xcex gate src sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* added gate-source cap, 45 ff or 9% of ctot (0.49 pf with cgs and miller cgd).
+* kept small, since a larger ctot needs a larger ls, which brings more capacitance to src
+* and more noise from m1
+xcex gate src sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * m1, 44 fingers of 5.5/0.3 at 10 ua each: gm/id 19, gm 8.4 ms, cgs 0.33 pf (make gmid)
 * source shared in the middle of each pair to keep src light
