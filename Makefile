@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG = signoff/lna.toml
 
-.PHONY: all setup function test noise-figure-tests signoff gmid p1db crossings plots sparam noise enable powerdown layout clean
+.PHONY: all setup function test noise-figure-tests signoff gmid spirals p1db crossings plots sparam noise enable powerdown layout clean
 
 all: setup function
 
@@ -28,6 +28,11 @@ layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 	$(PYTHON_EXE) layout/render.py build/gds/lna_core.gds doc/img/lna_core_layout.png
+
+spirals:
+	mkdir -p build
+	$(PYTHON) sizing/spirals.py > build/spirals.txt
+	mv build/spirals.txt sizing/spirals.txt
 
 p1db:
 	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0

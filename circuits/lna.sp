@@ -4,10 +4,12 @@ xcore pad_in src tank out iref en vdd vss lna_core
 * pad estimate
 cpad pad_in vss 150f
 
-* degeneration spiral, sized for a 71 ohm real part at the gate, 44 ohm at pad_in behind the pad
-* it is small, so src stays inductive to 6 ghz
-xls src vss vss spiral l=6.2n q=6 cshunt=30f
+* degeneration spiral, met5, 4 turns of 22.5 um at 2 um spacing, 329 um across:
+* 5.14 nh, 4.92 ohm for q 6 (4.72 ohm dc), 820 ff shunt (make spirals)
+xls src vss vss spiral l=5.14n q=6 cshunt=820f
 
-* load spiral, self-resonant near 3 ghz
-xld tank vdd vss spiral l=40n q=6 cshunt=70f
+* load spiral, met5, 8 turns of 11 um at 2 um spacing, 365 um across:
+* 23.95 nh, 22.95 ohm for q 6 (21.81 ohm dc), 1239 ff shunt (make spirals)
+* 40 nh would resonate below the band on its own capacitance
+xld tank vdd vss spiral l=23.95n q=6 cshunt=1239f
 .ends lna

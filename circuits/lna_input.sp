@@ -1,14 +1,16 @@
 .subckt lna_input pad gate src drain vss
 
-* dc block, 5.1 pf or 8.5 x ctot, so its spread barely moves the match.
+* dc block, 5.1 pf or 10 x ctot, so its spread barely moves the match.
 * top plate on gate, so that the bottom plate's 50 ff to substrate loads the pad side
 xcin1 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin2 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin3 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin4 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* added gate-source cap, 0.15 pf or 25% of ctot (0.59 pf with cgs and miller cgd)
-xcex gate src sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* added gate-source cap, 45 ff or 9% of ctot (0.49 pf with cgs and miller cgd).
+* kept small, since a larger ctot needs a larger ls, which brings more capacitance to src
+* and more noise from m1
+xcex gate src sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * m1, 44 fingers of 5.5/0.3 at 10 ua each: gm/id 19, gm 8.4 ms, cgs 0.33 pf (make gmid)
 * source shared in the middle of each pair to keep src light
@@ -34,4 +36,11 @@ xm1_19 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.1
 xm1_20 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
 xm1_21 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
 xm1_22 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+
+* src damper, about 145 ohm in series with 0.52 pf, on chip beside m1
+* the spiral's own capacitance resonates ls near 3.5 ghz, above which src is capacitive and
+* the gate shows negative resistance. without the damper k falls to -0.43 at 3.7 ghz at tt
+* (sparam, schematic). the capacitor keeps its conductance, and so its noise, low at 915 mhz
+xrdamp src damp sky130_fd_pr__res_generic_po w=2 l=6
+xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends lna_input
