@@ -7,15 +7,18 @@ import gdstk
 M1_FINGERS, M1_W, M1_L = 44, 5.5, 0.3
 M2_FINGERS, M2_W, M2_L = 44, 3.0, 0.15
 CIN_SIDE, CIN_COUNT = 25.0, 4
-CEX_SIDE = 8.5
-CTUNE_SIDE = 11.0
+CEX_SIDE = 4.6
+CTUNE_SIDE = 10.0
+CDAMP_W, CDAMP_L = 12.0, 21.4
 COUT_SIDE = 38.0
 CVG_SIDE = CVCAS_SIDE = 20.0
-CTIME_SIDE = 31.5
-CPRECHARGE_SIDE = 15.6
+CTIME_SIDE = 36.0
+CPRECHARGE_SIDE = 24.0
 
 # poly resistors: model, width, length, series segments
-RDQ = ("high", 1.0, 4.4, 1)
+RDQ = ("high", 1.0, 12.0, 1)
+RDAMP = ("generic", 2.0, 6.0, 1)
+RBOOST = ("high", 0.35, 20.0, 2)
 RSHIFT = ("high", 0.35, 40.0, 2)
 RCAS = ("high", 1.0, 30.0, 2)
 RFEED = ("xhigh", 0.35, 13.6, 2)
@@ -40,7 +43,10 @@ BIAS_NFETS = [
     ("pre_n1", 0.84, 0.15, "precharge_b", "enbuf", "pre_stack"),
     ("pre_n2", 0.84, 0.15, "pre_stack", "early", "vss"),
     ("bypass_n", 4.0, 0.15, "vg", "bypass", "gate"),
+    ("sink_on", 4.0, 0.15, "sink", "early", "vss"),
 ]
+# the boost sink, five fingers of m1's size as one device
+SINK_FINGERS = [(f"sink_{k}", M1_W, M1_L, "vg", "vg", "sink") for k in range(5)]
 BIAS_PFETS = [
     ("inv_en_p", 1.68, 0.15, "enb", "en", "vdd"),
     ("inv_buf_p", 1.68, 0.15, "enbuf", "enb", "vdd"),
@@ -53,7 +59,7 @@ BIAS_PFETS = [
     ("pre_p1", 0.84, 0.15, "precharge_b", "enbuf", "vdd"),
     ("pre_p2", 0.84, 0.15, "precharge_b", "early", "vdd"),
     ("bypass_p", 8.0, 0.15, "vg", "bypass_b", "gate"),
-    ("charge_vg", 4.0, 0.5, "vg", "precharge_b", "vdd"),
+    ("boost_p", 2.0, 0.3, "boost", "precharge_b", "vdd"),
 ]
 
 LAYERS = {
@@ -303,6 +309,22 @@ def poly_resistor(d, x, y, model, width, length, count, spacing=0.48):
     return dict(ends=ends, box=(x - 0.46, y - 0.2, x1 + 0.46, y + total + 0.2))
 
 
+def generic_resistor(d, x, y, width, length):
+    """An n+ poly resistor lying along x, with a column of contacts in each head.
+    Returns the two heads' metal1 boxes."""
+    head = 0.6
+    d.box("poly", x, y, x + 2 * head + length, y + width)
+    d.box("polyres", x + head, y, x + head + length, y + width)
+    d.box("npc", x - 0.1, y - 0.1, x + 2 * head + length + 0.1, y + width + 0.1)
+    ends = []
+    for hx in (x, x + head + length):
+        d.cuts("licon", hx + 0.08, y + 0.08, hx + head - 0.2, y + width - 0.08)
+        d.box("li", hx, y, hx + head - 0.12, y + width)
+        d.cuts("mcon", hx + 0.06, y + 0.06, hx + head - 0.18, y + width - 0.06)
+        ends.append(d.box("m1", hx, y, hx + head - 0.12, y + width))
+    return ends
+
+
 def tap_ring(d, x0, y0, x1, y1, width=0.5):
     """A p+ tap ring with li and metal1 all round, the given box being its outer edge."""
     implant = "psdm"
@@ -506,9 +528,11 @@ def load(d, arr):
     d.cuts("via3", tank[0] + 0.09, tank[1] + 0.09, tank[2] - 0.09, tank[3] - 0.09)
     base = ring[3] + 2.0
     cout = mim(d, xc - COUT_SIDE / 2, base, COUT_SIDE, COUT_SIDE)
-    ctune = mim(d, cout[2] + 2.5, base, CTUNE_SIDE, CTUNE_SIDE)
+    # ctune level with cout's top, which leaves room below it for the damper
+    ctune = mim(d, cout[2] + 2.5, cout[3] - CTUNE_SIDE, CTUNE_SIDE, CTUNE_SIDE)
     d.box("m4", xc - 4.0, tank[1], xc + 4.0, base + 1.0)
-    join_plates(d, cout, ctune)
+    inset = MIM_VIA_INSET
+    d.box("m4", cout[2] - inset, ctune[1] + inset, ctune[0] + inset, ctune[3] - inset)
 
     # Rdq between the tank bus and vdd
     model, width, length, count = RDQ
@@ -518,6 +542,23 @@ def load(d, arr):
     d.box("m3", tank[2], tank_end[1] - 0.25, tank_end[0] + width / 2, tank[3])
     d.via(vdd_end[0], vdd_end[1], "m1", "m2", width=width, height=0.5)
     return dict(cout=cout, ctune=ctune, tank=tank, vdd=vdd_end, rdq=rdq["box"])
+
+
+def damper(d, arr, caps, out):
+    """Rdamp from the end of the src bus, Cdamp beyond it under Ctune, its bottom plate on vss."""
+    ring, src = arr["ring"], caps["src"]
+    model, width, length, count = RDAMP
+    y = (src[1] + src[3]) / 2 - width / 2
+    x = ring[2] + 2.0
+    d.box("m4", src[2] - 0.5, src[1], x + 0.6, src[3])
+    left, right = generic_resistor(d, x, y, width, length)
+    for end in (left, right):
+        d.stack(end[0], end[1], end[2], end[3], "m1", "m4")
+    cap = mim(d, right[2] + 1.6, ring[1], CDAMP_W, CDAMP_L)
+    d.box("m4", right[0], right[1], cap[0] + 1.0, right[3])
+    if cap[3] + MIM_PLATE + 0.3 > out["ctune"][1] - MIM_PLATE:
+        raise ValueError("cdamp meets ctune")
+    return cap
 
 
 # bias block
@@ -574,9 +615,9 @@ def logic_row(d, x, y, devices, kind, pins):
 def bias(d, x, top, pins):
     """The bias and start-up devices on one row under the routing channel, the resistors beside
     them and the decoupling and timing capacitors below."""
-    tallest = max(w for name, w, *rest in BIAS_NFETS + BIAS_PFETS)
+    tallest = max(w for name, w, *rest in BIAS_NFETS + BIAS_PFETS + SINK_FINGERS)
     y = top - tallest - 1.2
-    nrail = logic_row(d, x, y, BIAS_NFETS, "n", pins)[0]
+    nrail = logic_row(d, x, y, BIAS_NFETS + SINK_FINGERS, "n", pins)[0]
     prail = logic_row(d, nrail[2] + 2.0, y, BIAS_PFETS, "p", pins)[0]
     pins.append(("vdd", prail[2] - 0.3, prail[1] + 0.3, "m2"))
     d.via(prail[2] - 0.3, prail[1] + 0.36, "m1", "m2", width=0.4, height=0.5)
@@ -585,7 +626,7 @@ def bias(d, x, top, pins):
     rx = prail[2] + 2.5
     above = [nrail, prail]
     for spec, first, second in ((RFEED, "vg", "gate"), (RCAS, "iref", "vcas"), (RSHIFT, "iref", "vg"),
-                                (RTIME, "enbuf", "ramp"), (RPRECHARGE, "enbuf", "pramp")):
+                                (RTIME, "enbuf", "ramp"), (RPRECHARGE, "enbuf", "pramp"), (RBOOST, "boost", "vg")):
         model, width, length, count = spec
         height = 2 * HEAD + snap(length / count)
         resistor = poly_resistor(d, rx, top - 0.8 - height, model, width, length, count)
@@ -630,7 +671,7 @@ def channel(d, top, pins, order):
 
 
 TRACKS = ["gate", "vg", "iref", "vcas", "vdd", "en", "enb", "enbuf", "ramp", "pramp", "late", "done", "early",
-          "bypass", "bypass_b", "byp_stack", "precharge_b", "pre_stack"]
+          "bypass", "bypass_b", "byp_stack", "precharge_b", "pre_stack", "boost", "sink"]
 
 
 def check_stubs(pins, tracks):
@@ -653,6 +694,7 @@ def draw(path):
     arr = array(d, 0.0, 0.0)
     caps = input_caps(d, arr)
     out = load(d, arr)
+    cdamp = damper(d, arr, caps, out)
     ring = arr["ring"]
 
     # routing channel under the upper half, bias devices under it
@@ -683,6 +725,9 @@ def draw(path):
     ctune = out["ctune"]
     d.box("m3", ctune[2] + MIM_PLATE, ctune[1] - MIM_PLATE, edge[2], ctune[1] + 2.0)
     d.stack(edge[2] - 0.45, ctune[1] - MIM_PLATE, edge[2] - 0.05, ctune[1] + 2.0, "m1", "m3")
+
+    d.box("m3", cdamp[2] + MIM_PLATE, cdamp[1] - MIM_PLATE, edge[2], cdamp[1] + 2.0)
+    d.stack(edge[2] - 0.45, cdamp[1] - MIM_PLATE, edge[2] - 0.05, cdamp[1] + 2.0, "m1", "m3")
 
     # labels
     d.label("m3", "pad", caps["cin"][0] + 0.1, (caps["cin"][1] + caps["cin"][3]) / 2)
