@@ -6,7 +6,7 @@ rport emf rf_in 50
 .ends board_port
 
 * off-chip lg, q 40 at 915 mhz, resonates the input at 915 mhz with the pad
-.subckt board_lg rf_in pad_in l=44.4n
+.subckt board_lg rf_in pad_in l=39.5n
 lg rf_in lg_mid {l}
 rlg lg_mid pad_in {6.2832*915e6*l/40}
 .ends board_lg

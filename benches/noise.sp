@@ -15,8 +15,8 @@ xlg rf_in pad_in board_lg
 xdut pad_in out iref en vdd 0 lna
 xmix out 0 board_mixer
 
-* test current across rfeed, open in the noise runs
-ifeed xdut.xcore.xbias.vg xdut.xcore.gate dc 0 ac 0
+* test current across rfeed, open in the noise runs. vg is named as extraction flattens it
+ifeed xdut.xcore.xbias_vg xdut.xcore.gate dc 0 ac 0
 
 .control
 set num_threads=1
@@ -38,7 +38,7 @@ print all > noise_parts.txt
 alter vsig acmag=0
 alter ifeed acmag=1
 ac lin 1 10 10
-let feed_ohm_now = mag(v(xdut.xcore.gate) - v(xdut.xcore.xbias.vg))
+let feed_ohm_now = mag(v(xdut.xcore.gate) - v(xdut.xcore.xbias_vg))
 set feed_ohm = $&feed_ohm_now
 ac lin 401 700e6 1100e6
 let feed_z = mag(v(out))

@@ -20,9 +20,9 @@ xmix out 0 board_mixer
 .control
 set num_threads=1
 
-* these nets lie inside the bias block, which a drawn core does not label, so no row
-* reads this testbench
-save vdd xdut.xcore.xbias.bypass xdut.xcore.xbias.precharge_b
+* these nets lie inside the bias block and are named as extraction flattens them, so the
+* testbench runs on the drawn core alone and no row reads it
+save vdd xdut.xcore.xbias_bypass xdut.xcore.xbias_precharge_b
 tran 1n 2u 0 2n
 
 * a meas that fails keeps the old value of its vector, so each starts from a sentinel
@@ -32,8 +32,8 @@ let precharge_end = 1e99
 
 meas tran vdd_avg avg v(vdd) from=1u to=2u
 let half = vdd_avg/2
-meas tran pulse_end when v(xdut.xcore.xbias.bypass)=$&half fall=1 from=0.5u
-meas tran precharge_end when v(xdut.xcore.xbias.precharge_b)=$&half rise=1 from=0.5u
+meas tran pulse_end when v(xdut.xcore.xbias_bypass)=$&half fall=1 from=0.5u
+meas tran precharge_end when v(xdut.xcore.xbias_precharge_b)=$&half rise=1 from=0.5u
 
 let failed = 0
 foreach name vdd_avg pulse_end precharge_end
