@@ -21,7 +21,8 @@ RDAMP = ("generic", 2.0, 6.0, 1)
 RBOOST = ("high", 0.35, 20.0, 2)
 RSHIFT = ("high", 0.35, 40.0, 2)
 RCAS = ("high", 1.0, 30.0, 2)
-RFEED = ("xhigh", 0.35, 13.6, 2)
+# one segment, since two xhigh_po bodies in series upset the operating point under mismatch
+RFEED = ("xhigh", 0.35, 13.6, 1)
 RTIME = ("high", 0.35, 300.0, 12)
 RPRECHARGE = ("high", 0.35, 230.0, 10)
 
@@ -630,10 +631,15 @@ def bias(d, x, top, pins):
         model, width, length, count = spec
         height = 2 * HEAD + snap(length / count)
         resistor = poly_resistor(d, rx, top - 0.8 - height, model, width, length, count)
-        for (px, py), net in zip(resistor["ends"], (first, second)):
+        for k, ((px, py), net) in enumerate(zip(resistor["ends"], (first, second))):
             d.via(px, py, "m1", "m2", width=max(width, 0.32), height=0.5)
+
+            # an odd count leaves the second end at the bottom, so its stub rises beside the body
+            if k == 1 and count % 2:
+                d.box("m2", px - 0.16, py - 0.16, px + 0.9, py + 0.16)
+                px += 0.76
             pins.append((net, px, py, "m2"))
-        rx = resistor["box"][2] + 1.5
+        rx = resistor["box"][2] + 1.5 + (0.8 if count % 2 else 0)
         above.append(resistor["box"])
 
     # capacitors: Ctime beside the resistors, the rest under the row, each as high as what is over it allows
