@@ -31,16 +31,22 @@ spirals:
 p1db:
 	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0
 
-CROSSINGS = ff_low_supply_hot ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot
+CROSSINGS = ff_low_supply_hot ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot \
+  tt_shunt_high tt_shunt_low ff_cold_shunt_high ff_cold_shunt_low ss_hot_shunt_high ss_hot_shunt_low
 CROSSING_BENCHES = sparam noise enable powerdown function
 
+# signoff sim exits 1 on a missed row as well as on a crash, so the loop's status is dropped.
+# the table's generator fails the target for a run that printed no figures
 crossings:
 	mkdir -p build
 	: > build/crossings.txt
+	: > build/crossings.log
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench $$corner:" >> build/crossings.txt || exit 1; \
-	done; done
-	cat build/crossings.txt
+	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/crossings.log | \
+	    grep "^$$bench $$corner:" >> build/crossings.txt; \
+	done; done; true
+	$(PYTHON) sweeps/crossings_table.py build/crossings.txt doc/crossings.rst \
+	  --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
 
 plots:
 	rm -rf build/plots

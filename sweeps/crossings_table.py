@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+GENERATOR = "sweeps/crossings_table.py"
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?(nan|inf)", re.IGNORECASE)
+
+# share of the estimate that a simulated shunt capacitance may miss by
+SHUNT_TOLERANCE = 1e-3
+
+
+class TableError(Exception):
+    pass
+
+
+def read_config(path, seen=()):
+    """Corners, rows and benches of a configuration and of every file it includes.
+
+    Corners carry the file they come from, so that the crossings can be told
+    from the locked corners.
+    """
+    path = Path(path)
+    if path in seen:
+        raise TableError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from error
+
+    corners, rows, benches = [], [], {}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows, more_benches = read_config(name, (*seen, path))
+        corners += more_corners
+        rows += more_rows
+        benches.update(more_benches)
+
+    corners += [dict(corner, source=str(path)) for corner in data.get("corner", [])]
+    rows += data.get("spec", [])
+    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+    return corners, rows, benches
+
+
+def settings(corner):
+    return tuple(corner.get(key) for key in ("process", "vdd", "temp", "res", "cap"))
+
+
+def shunt_estimates(path):
+    """Shunt capacitance in fF of each spiral instance of the amplifier."""
+    estimates = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 4 and not line.startswith("*") and fields[4] == "spiral":
+            for field in fields[5:]:
+                key, _, value = field.partition("=")
+                if key == "cshunt":
+                    if not value.endswith("f"):
+                        raise TableError(f"{path}: cshunt of {fields[0]} is not in fF")
+                    estimates[fields[0].removeprefix("x")] = float(value[:-1])
+    if not estimates:
+        raise TableError(f"{path} has no spiral instance with cshunt")
+    return estimates
+
+
+def read_lines(path):
+    """{(bench, corner): figures, or the run's message when it printed none}."""
+    lines = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        match = re.match(r"(\S+) (\S+): (.*)$", line)
+        if not match:
+            raise TableError(f"{path}:{number}: not a line of signoff sim")
+        bench, corner, text = match.groups()
+        if (bench, corner) in lines:
+            raise TableError(f"{path}:{number}: {bench} at {corner} appears twice")
+
+        figures = {}
+        for part in text.split(", "):
+            name, equals, value = part.partition("=")
+            if not equals or not re.fullmatch(r"\w+", name) or not NUMBER.fullmatch(value):
+                figures = text
+                break
+            figures[name] = value
+        lines[bench, corner] = figures
+    return lines
+
+
+def limit_text(row, unit):
+    bounds = []
+    if "min" in row:
+        bounds.append(f"at least {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"at most {row['max']:g}")
+    return " and ".join(bounds) + (f" {unit}" if unit else "")
+
+
+def judge(row, printed, as_printed):
+    """'met', 'missed', or why the figure can't be judged."""
+    value = float(printed)
+    if math.isnan(value):
+        return "failed: nan"
+    lower, upper = row.get("min"), row.get("max")
+
+    # signoff's own rule, so that a reversed current can't pass as a small one
+    name = row["figure"].split(".", 1)[1]
+    if lower is None and upper is not None and upper >= 0 and value < 0 and name not in as_printed:
+        return "missed"
+
+    if lower is not None and value < lower:
+        return "missed"
+    if upper is not None and value > upper:
+        return "missed"
+    return "met"
+
+
+def row_applies(row, corner, base):
+    if "samples" in row:
+        return False
+    return "corners" not in row or bool(base & set(row["corners"]))
+
+
+def results(corners, benches, rows, bench_settings, lines, estimates):
+    """One entry a judged row: corner, bench, row, figure, limit, result."""
+    entries = []
+    for corner in corners:
+        base = {other["name"] for other in corner["locked"]}
+        for bench in benches:
+            figures = lines.get((bench, corner["name"]))
+            if figures is None:
+                entries.append((corner["name"], bench, "", "", "", "failed: no line printed"))
+                continue
+            if isinstance(figures, str):
+                entries.append((corner["name"], bench, "", "", "", f"failed: {figures}"))
+                continue
+
+            as_printed = bench_settings.get(bench, {}).get("as_printed", [])
+            for row in rows:
+                owner, _, name = row["figure"].partition(".")
+                if owner != bench or not row_applies(row, corner, base):
+                    continue
+                unit = row.get("unit", "")
+                limit = limit_text(row, unit)
+                if name not in figures:
+                    entries.append((corner["name"], bench, row["name"], "", limit, "failed: not printed"))
+                    continue
+                result = judge(row, figures[name], as_printed)
+                if row.get("stretch") and result in ("met", "missed"):
+                    result += " (stretch)"
+                figure = f"{figures[name]} {unit}".strip()
+                entries.append((corner["name"], bench, row["name"], figure, limit, result))
+
+            # the scale must reach the netlist, since the crossing means nothing otherwise
+            scale = corner.get("params", {}).get("spiral_cscale")
+            if bench == "sparam" and scale is not None:
+                for spiral, estimate in estimates.items():
+                    name = f"{spiral}_shunt_ff"
+                    target = scale * estimate
+                    limit = f"{target:g} fF ({scale:g} times the estimate)"
+                    if name not in figures:
+                        entries.append((corner["name"], bench, f"{spiral}_shunt", "", limit, "failed: not printed"))
+                        continue
+                    applied = abs(float(figures[name]) - target) <= SHUNT_TOLERANCE * target
+                    result = "met" if applied else "failed: scale not applied"
+                    entries.append((corner["name"], bench, f"{spiral}_shunt", f"{figures[name]} fF", limit, result))
+    return entries
+
+
+def literal(text):
+    return "``" + text.replace("`", "'") + "``" if text else ""
+
+
+def list_table(header, body, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for cells in [header, *body]:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return lines + [""]
+
+
+def result_cell(result):
+    if result.startswith("failed: "):
+        return "failed, " + literal(result.removeprefix("failed: "))
+    return result
+
+
+def worst_cases(rows, entries):
+    """The entry nearest its limit, or furthest past it, for each row."""
+    worst = {}
+    for row in rows:
+        judged = [entry for entry in entries if entry[2] == row["name"] and entry[3]]
+        if not judged:
+            continue
+        values = [float(entry[3].split()[0]) for entry in judged]
+        if "min" in row:
+            worst[row["name"]] = judged[values.index(min(values))]
+        else:
+            worst[row["name"]] = judged[values.index(max(values))]
+    return list(worst.values())
+
+
+def write_table(path, corners, benches, rows, lines, entries):
+    judged = [entry for entry in entries if entry[2]]
+    met = sum(entry[5].startswith("met") for entry in judged)
+    missed = sum(entry[5].startswith("missed") for entry in judged)
+    failed = sum(entry[5].startswith("failed") for entry in entries)
+    runs = len(corners) * len(benches)
+
+    text = [
+        f".. generated by {GENERATOR} (make crossings); do not edit",
+        "",
+        "Corner crossings",
+        "================",
+        "",
+        "The crossings run the amplifier's schematic at corners that the locked set leaves out. "
+        "The first five combine process, supply, temperature and passives in ways that the locked "
+        "corners do not, and the other six scale the shunt capacitance of both spirals (Ls and Ld) "
+        "to 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot. "
+        "Each testbench runs once at each crossing with fixed seeds and no mismatch.",
+        "",
+        "Every row of the specification whose figure a testbench prints is judged against its limit. "
+        "A row limited to some corners is judged at a crossing whose process, supply, temperature "
+        "and passives equal those of one of them, and rows under mismatch are not judged. "
+        "At a crossing that scales the spirals, the shunt capacitance printed by the sparam "
+        "testbench must equal the scaled estimate, or else the crossing was not simulated. "
+        "A missed row is recorded here and does not stop ``make crossings``, "
+        "while a testbench that crashes or prints no figures fails it.",
+        "",
+        f"Of {len(judged)} rows over {runs} testbench runs, {met} are met and {missed} are missed. "
+        + (f"{failed} checks could not run." if failed else "Every testbench run gave its figures."),
+        "",
+        "Corners",
+        "-------",
+        "",
+    ]
+    text += list_table(
+        ["Corner", "Process", "VDD (V)", "Temperature (C)", "Res and cap", "Shunt scale"],
+        [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+          " and ".join(dict.fromkeys(filter(None, (corner.get("res"), corner.get("cap"))))) or "typical",
+          f"{corner.get('params', {}).get('spiral_cscale', 1):g}"] for corner in corners],
+        [24, 10, 10, 14, 12, 10])
+
+    text += ["Worst cases", "-----------", "",
+             "The crossing nearest each row's limit, or furthest past it.", ""]
+    text += list_table(
+        ["Row", "Testbench", "Corner", "Figure", "Limit", "Result"],
+        [[entry[2], entry[1], entry[0], entry[3], entry[4], result_cell(entry[5])]
+         for entry in worst_cases(rows, entries)],
+        [16, 12, 20, 16, 20, 16])
+
+    misses = [entry for entry in entries if not entry[5].startswith("met")
+              and not entry[5].endswith("(stretch)")]
+    text += ["Misses and failures", "-------------------", ""]
+    if misses:
+        text += list_table(
+            ["Corner", "Testbench", "Row", "Figure", "Limit", "Result"],
+            [[*entry[:5], result_cell(entry[5])] for entry in misses],
+            [20, 12, 16, 16, 20, 16])
+    else:
+        text += ["Every row is met at every crossing.", ""]
+
+    text += ["Rows", "----", ""]
+    text += list_table(
+        ["Corner", "Testbench", "Row", "Figure", "Limit", "Result"],
+        [[*entry[:5], result_cell(entry[5])] for entry in entries],
+        [20, 12, 16, 16, 20, 16])
+
+    text += ["Figures", "-------", "", "The figures as each testbench printed them.", ""]
+    body = []
+    for corner in corners:
+        for bench in benches:
+            figures = lines.get((bench, corner["name"]))
+            if figures is None:
+                shown = "no line printed"
+            elif isinstance(figures, str):
+                shown = literal(figures)
+            else:
+                shown = ", ".join(f"{name} = {value}" for name, value in figures.items())
+            body.append([corner["name"], bench, shown])
+    text += list_table(["Corner", "Testbench", "Figures"], body, [20, 12, 68])
+
+    Path(path).write_text("\n".join(text).rstrip() + "\n")
+    return misses, failed
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description="Write the crossings table from the lines of signoff sim.")
+    parser.add_argument("lines", help="lines of signoff sim, one a testbench and corner")
+    parser.add_argument("output", help="reStructuredText file to write")
+    parser.add_argument("--config", default="sweeps/crossings.toml")
+    parser.add_argument("--amplifier", default="circuits/lna.sp", help="netlist with the spirals' cshunt")
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--benches", nargs="+", required=True)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
+    try:
+        corners, rows, bench_settings = read_config(args.config)
+        source = str(Path(args.config))
+        locked = [corner for corner in corners if corner["source"] != source]
+        own = {corner["name"]: corner for corner in corners if corner["source"] == source}
+
+        # a crossing added to the configuration but not to the run list would go unseen
+        for name in own.keys() - set(args.corners):
+            raise TableError(f"corner {name} of {args.config} is not run")
+        for name in set(args.corners) - own.keys():
+            raise TableError(f"corner {name} is not a crossing of {args.config}")
+        for name in args.benches:
+            if name not in bench_settings:
+                raise TableError(f"no bench {name} in {args.config}")
+
+        crossings = []
+        for name in args.corners:
+            corner = dict(own[name])
+            corner["locked"] = [other for other in locked if settings(other) == settings(corner)]
+            crossings.append(corner)
+
+        lines = read_lines(args.lines)
+        entries = results(crossings, args.benches, rows, bench_settings, lines, shunt_estimates(args.amplifier))
+        misses, failed = write_table(args.output, crossings, args.benches, rows, lines, entries)
+    except (OSError, TableError) as error:
+        print(f"crossings_table: error: {error}", file=sys.stderr)
+        return 1
+
+    for corner, bench, row, figure, limit, result in misses:
+        print(f"{bench} {corner}: {row or 'run'} {result}" + (f", {figure} against {limit}" if figure else ""))
+    print(f"wrote {args.output}: {len(misses)} misses and failures")
+    if failed:
+        print(f"crossings_table: error: {failed} checks could not run", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

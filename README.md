@@ -67,9 +67,9 @@ On a fresh machine with ngspice, the SKY130 PDK under `$PDK_ROOT` and signoff on
 | command | what it does |
 |---|---|
 | `make` | installs the pinned Python packages and runs the whole circuit in transient at typical (function bench) |
-| `make test` | installs the packages, runs the noise-figure tests, then `signoff run signoff/lna.toml` whole |
+| `make test` | installs the packages, runs the pytest tests, then `signoff run signoff/lna.toml` whole |
 
-Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of nfet_01v8 that the devices were sized from, `make p1db` runs the compression bench, `make crossings` runs every bench once at the process, supply, temperature and passive crossings that the locked corners leave out, and `make plots` remakes the curves above.
+Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of nfet_01v8 that the devices were sized from, `make p1db` runs the compression bench, and `make plots` remakes the curves above. `make crossings` runs the sparam, noise, enable, powerdown and function benches once at the process, supply, temperature and passive crossings that the locked corners leave out, and with both spirals' shunt capacitance at 1.5 and 0.67 times its estimate, then writes its table to doc/crossings.rst.
 
 ## Sign-off
 
@@ -84,6 +84,6 @@ signoff is a required tool, and its last line decides: only SIGNOFF PASS is sign
 | measure | the noise-figure measurement that the noise bench calls |
 | sizing | the gm/ID sweep and look-up |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| sweeps | the crossings configuration for `make crossings` |
-| tests | pytest tests of the noise-figure measurement, with their inputs in tests/cases |
-| doc | design review table, failure notes, the plot script and its curves |
+| sweeps | the crossings configuration for `make crossings`, the scaled spiral model and the generator of doc/crossings.rst |
+| tests | pytest tests of the noise-figure measurement, with their inputs in tests/cases, and of the crossings table generator |
+| doc | design review table, failure notes, the crossings table, the plot script and its curves |
