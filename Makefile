@@ -3,22 +3,23 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG = signoff/lna.toml
 
-.PHONY: all setup function test noise-figure-tests signoff gmid spirals p1db crossings plots sparam noise enable powerdown layout clean
+.PHONY: all setup function test noise-figure-tests signoff gmid spirals p1db crossings plots sparam noise enable powerdown layout layout-image clean
 
 all: setup function
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-function:
+function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
 
-test: setup noise-figure-tests signoff
+test: setup noise-figure-tests layout signoff
 
 noise-figure-tests:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	$(SIGNOFF) run signoff/lna_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 gmid:
@@ -27,6 +28,8 @@ gmid:
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
+layout-image: layout
 	$(PYTHON_EXE) layout/render.py build/gds/lna_core.gds doc/img/lna_core_layout.png
 
 spirals:
@@ -34,7 +37,7 @@ spirals:
 	$(PYTHON) sizing/spirals.py > build/spirals.txt
 	mv build/spirals.txt sizing/spirals.txt
 
-p1db:
+p1db: layout
 	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0
 
 CROSSINGS = ff_low_supply_hot ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot \
@@ -43,7 +46,7 @@ CROSSING_BENCHES = sparam noise enable powerdown function
 
 # signoff sim exits 1 on a missed row as well as on a crash, so the loop's status is dropped.
 # the table's generator fails the target for a run that printed no figures
-crossings:
+crossings: layout
 	mkdir -p build
 	: > build/crossings.txt
 	: > build/crossings.log
@@ -54,7 +57,7 @@ crossings:
 	$(PYTHON) sweeps/crossings_table.py build/crossings.txt doc/crossings.rst \
 	  --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
 
-plots:
+plots: layout
 	rm -rf build/plots
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do for bench in sparam noise enable; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 > /dev/null || exit 1; \
@@ -63,7 +66,7 @@ plots:
 	done; done
 	$(PYTHON) doc/plots.py
 
-sparam noise enable powerdown:
+sparam noise enable powerdown: layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 clean:

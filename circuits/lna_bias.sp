@@ -73,7 +73,7 @@ xbypass_n vg bypass gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 xbypass_p vg bypass_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up boost
-* during the window rboost feeds vg from vdd, and five extra replica fingers beside mr sink
+* during the window rboost feeds vg from vdd, and five extra fingers of m1's size sink
 * the boost, so vg heads for a level near its final one rather than for vdd. the core current
 * then stays close to its final value, and little is left for the replica to settle once the
 * window closes. vcas still has no precharge, since the window is long enough for the

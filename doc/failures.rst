@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry records a failure met while designing, its cause and the fix. Figures are from the schematic at the corner named.
+Each entry records a failure met while designing, its cause and the fix. Figures are from the schematic at the corner named, unless an entry says that they come from the extracted core.
 
 Input real part too low in the sparam bench
 -------------------------------------------
@@ -51,7 +51,7 @@ With trapezoidal integration at a 2 ns step, the supply current rang at 0.8 uA r
 Start-up surge of 9.7 mA at ff_hot
 ----------------------------------
 
-The pfet precharge drove vg open loop towards VDD, so M1's gate reached 1.25 V against a final 0.63 V and the supply current peaked at 9.7 mA at ff_hot (5.8 mA at tt). The pfet was replaced by a boost referred to the replica: during the window a 21 kohm resistor feeds vg from VDD while five switched fingers of M1's size beside MR sink the boost, so vg heads for a level near its final one. The peak is now 0.68 mA at ff_hot.
+The pfet precharge drove vg open loop towards VDD, so M1's gate reached 1.25 V against a final 0.63 V and the supply current peaked at 9.7 mA at ff_hot (5.8 mA at tt). The pfet was replaced by a boost referred to the replica: during the window a 21 kohm resistor feeds vg from VDD while five switched fingers of M1's size sink the boost, so vg heads for a level near its final one. The peak was then 0.68 mA at ff_hot on the schematic.
 
 Resistor boost alone misses at the corner extremes
 --------------------------------------------------
@@ -72,3 +72,38 @@ Core current 0.15% high at ff_hot from a short boost switch
 -----------------------------------------------------------
 
 A 0.15 um boost pfet leaked into vg at ff_hot, and the mirror multiplies that by 44. The switch is now 2/0.3.
+
+Load spiral resonant below the band
+-----------------------------------
+
+A met5 spiral of 40 nH that leaves Q 6 possible carries about 1.4 pF of its own, which tunes the tank below 902 MHz with no Ctune at all. Ld was lowered to 23.95 nH (8 turns of 11 um, 365 um across, 1.24 pF), Ctune to 10 x 10 um and Rdq raised to 4.3 kohm, so the loaded tank Q is near 3.6.
+
+Rollett K of -0.43 at 3.7 GHz from the degeneration spiral
+-----------------------------------------------------------
+
+With Ls given its real shunt capacitance (820 fF for 5.14 nH), the spiral self-resonates near 3.5 GHz, src turns capacitive above it and the gate shows a negative resistance, so K fell to -0.43 at 3.7 GHz at tt. Cex was lowered to 45 fF so that the smaller Ctot needs less Ls, and a damper of 145 ohm res_generic_po in series with a 0.52 pF MIM now loads src. The damper's share of the noise is 1.4% at tt on the extracted core.
+
+Input resonance at 862 MHz on the extracted core
+------------------------------------------------
+
+The first extracted run gave S11 of -8.9 dB at 928 MHz at tt, with the match centred at 862 MHz. The drawn gate wiring and the Cin plate edges add capacitance that the schematic's estimates left out. Lg was lowered from 44.4 to 39.5 nH, which centres the match at 915 MHz on the extracted core.
+
+Mismatch runs void with Rfeed in two segments
+---------------------------------------------
+
+Rfeed was first drawn as two res_xhigh_po segments in series. Under mismatch, half of the sparam and noise runs stopped with an out-of-range error in the kit's behavioural body before gmin stepping found the operating point, and signoff counts such a run as void. Rfeed is now one 13.6 um segment, as in the schematic, and its far end rises to the routing channel beside the body.
+
+Damper capacitor too close to its resistor's via stack
+------------------------------------------------------
+
+Magic's capm.11 and KLayout's capm.2b_a flagged the damper MIM 1.0 um from the metal3 of the resistor head's via stack, which needs 1.34 um from the capm edge and 1.2 um from the bottom plate. The MIM now sits 1.6 um from the head.
+
+Cex fault caught by no row
+--------------------------
+
+With Cex at a tenth of its size (1.45 x 1.45 um) in the schematic and the layout, the s11 row still holds on the extracted core, at -15.1 dB at tt and -13.98 dB at ff_hot, and the noise figure improves by 0.04 dB. Cex is 9% of Ctot at the noise optimum, so the match hardly depends on it. A Cex of 8 x 8 um (with Ls at 6.08 nH and Lg at 36.5 nH) would make the fault visible, but it raised the noise figure at tt from 2.30 to 2.69 dB on the extracted core, past the typical limit of 2.5 dB. The design keeps the 4.6 um Cex, and the fault stays listed as a miss in signoff/pending.
+
+Replica gate fault first left the gate connected
+------------------------------------------------
+
+The first patch for the replica gate fault dropped the poly between MR's finger and its gate pad, but the finger's end cap reaches the pad, so the gate stayed on vg and LVS still matched. The patch now removes the metal2 strap from the pad to the vg line, which leaves the gate open.

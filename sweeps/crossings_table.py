@@ -214,7 +214,8 @@ def write_table(path, corners, benches, rows, lines, entries):
         "Corner crossings",
         "================",
         "",
-        "The crossings run the amplifier's schematic at corners that the locked set leaves out. "
+        "The crossings run the amplifier at corners that the locked set leaves out, with the core "
+        "as Magic extracts it from the drawn layout (signoff/lna.toml names it). "
         "The first five combine process, supply, temperature and passives in ways that the locked "
         "corners do not, and the other six scale the shunt capacitance of both spirals (Ls and Ld) "
         "to 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot. "

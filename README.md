@@ -3,62 +3,105 @@
 mudlark-listen is a 902 to 928 MHz low-noise amplifier hard IP for a sub-GHz IoT receiver on SKY130 at 1.8 V, an inductively degenerated cascode whose added MIM gate-source capacitor gives a simultaneous noise and power match from under 1.1 mW.
 
 ```
-  50 ohm port            chip pad                                        vdd
-  rf_in --Lg 39 nH (board)-- pad_in --Cin 5.1 pF-- gate --+               |
-                               |                           |       Ld 40 nH || Rdq || Ctune
-                          Cpad 150 fF        Cex 0.15 pF +-+               |
-                                                         | M1 --- x --- M2 +-- tank --Cout 2.9 pF-- out --> mixer
-                                                         +- src            |                              (250 fF, 2 kohm)
-                                                            Ls 6.2 nH      vcas
-                                                            |
-                                                           vss
+  50 ohm port            chip pad                                          vdd
+  rf_in --Lg 39.5 nH (board)-- pad_in --Cin 5.1 pF-- gate --+               |
+                                 |                           |    Ld 23.95 nH || Rdq 4.3 kohm || Ctune
+                            Cpad 150 fF         Cex 45 fF  +-+               |
+                                                           | M1 --- x --- M2 +-- tank --Cout 2.9 pF-- out --> mixer
+                                                           +- src            |                              (250 fF, 2 kohm)
+                                                              |  \           vcas
+                                                      Ls 5.14 nH  Rdamp 145 ohm + Cdamp 0.52 pF
+                                                              |   |
+                                                             vss vss
   bias: iref (10 uA) -> Rshift, MC cascode and MR replica -> vg --Rfeed 100 kohm-- gate
-        en -> buffer -> power-down switches, start-up one-shot (Rfeed bypass, vg precharge)
+        en -> buffer -> power-down switches, start-up one-shot (Rfeed bypass, replica-referred boost of vg)
 ```
 
-M1 is 44 fingers of 5.5/0.3 um at 10 uA each, mirrored from a one-finger replica (MR), and M2 is 44 fingers of 3/0.15 um. The off-chip Lg and the 50 ohm source see a real input of 50 ohm at 915 MHz, set by gm·Ls/Ctot with Ctot about 0.59 pF (Cgs, Miller Cgd and Cex). The tank drives the mixer through an on-chip DC block, so a mixer input returned to ground draws no current. A start-up one-shot bypasses Rfeed and precharges the gate for about 330 ns after enable, so the core current settles within 1 us. The precharge aims high, so the supply current peaks at up to 10 mA for about 50 ns at ff_hot before the replica pulls the gate back (doc/img/startup.png).
+M1 is 44 fingers of 5.5/0.3 um at 10 uA each, mirrored from a one-finger replica (MR), and M2 is 44 fingers of 3/0.15 um. The off-chip Lg and the 50 ohm source see a real input of 50 ohm at 915 MHz, set by gm·Ls/Ctot with Ctot about 0.49 pF (Cgs, Miller Cgd and Cex). Cex is kept at 9% of Ctot, because a larger Ctot needs a larger Ls, whose own capacitance brings more noise from M1 and less stability. Both spirals are met5 (Ls 4 turns of 22.5 um, 329 um across, Ld 8 turns of 11 um, 365 um across, from `make spirals`), each with Q 6 and its shunt capacitance from Magic's met5 figures. Ls self-resonates near 3.5 GHz, and the damper on src keeps the gate's real part positive above that. The tank drives the mixer through an on-chip DC block, so a mixer input returned to ground draws no current.
+
+A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench) a 21 kohm resistor feeds vg from VDD while five switched fingers of M1's size sink that current, so vg heads for the replica's own level instead of for VDD. The supply current then peaks at 0.71 mA at ff_cold, and the core current settles within 2% in 360 to 650 ns over the corners (doc/img/startup.png).
 
 ## Results
 
-Every figure below is from the schematic, from `signoff run signoff/lna.toml` as CI runs it: the five locked corners (tt at 1.8 V and 27 C, ss at 1.62 V with resistors and capacitors high, ff at 1.98 V with them low, each at -40 and 85 C) and 30 fixed-seed mismatch samples at tt. No layout is drawn yet, so no figure is extracted.
+Every figure below is from the extracted core unless it is marked schematic. The extracted figures come from `signoff run signoff/lna.toml` as CI runs it, in which every testbench simulates Magic's extraction of build/gds/lna_core.gds (capacitance only) with the spirals, the pad and the board outside it. The five locked corners are tt at 1.8 V and 27 C, ss at 1.62 V with resistors and capacitors high, and ff at 1.98 V with them low, each at -40 and 85 C. Mismatch is 30 fixed-seed samples at tt.
 
 | row | limit | tt | worst | at | bench |
 |---|---|---|---|---|---|
-| noise figure, 902 to 928 MHz | 3.5 dB max | 2.35 dB | 3.05 dB | ss_hot | noise |
-| gain, rf_in to mixer load, 915 MHz | 16 dB min | 24.1 dB | 23.1 dB | ff_hot | sparam |
-| S11, 902 to 928 MHz | -10 dB max | -23.4 dB | -17.3 dB | ff_hot | sparam |
-| Rollett K, 10 MHz to 6 GHz | 1 min | 19.0 | 17.4 | ff_cold | sparam |
-| supply power | 1100 uW max | 761 uW | | tt only | enable |
+| noise figure, 902 to 928 MHz | 3.5 dB max | 2.31 dB | 2.95 dB | ss_hot | noise |
+| gain, rf_in to mixer load, 915 MHz | 16 dB min | 24.9 dB | 24.4 dB | ff_hot | sparam |
+| S11, 902 to 928 MHz | -10 dB max | -19.5 dB | -17.1 dB | ff_hot | sparam |
+| Rollett K, 10 MHz to 6 GHz | 1 min | 1.71 (3.82 GHz) | 1.47 (3.49 GHz) | ff_cold | sparam |
+| supply power | 1100 uW max | 768 uW | | tt only | enable |
 | power-down supply current | 2 uA max | 0.001 uA | 0.156 uA | ff_hot | powerdown |
-| core current error 1 us after enable | 2% max | 0.40% | 0.60% | ss_hot | enable |
-| transient gain, whole circuit | 16 dB min | 24.2 dB | 23.2 dB | ff_hot | function |
-| noise figure under mismatch | 3.5 dB max | | 2.52 dB | sample 18 of 30 | noise |
-| gain under mismatch | 16 dB min | | 23.7 dB | sample 18 of 30 | sparam |
-| S11 under mismatch | -10 dB max | | -21.8 dB | sample 18 of 30 | sparam |
-| supply power under mismatch | 1100 uW max | | 839 uW | sample 29 of 30 | enable |
-| DC current into the mixer's 2 kohm | 0.1 uA max | 2e-10 uA | 7e-9 uA | ss_hot | enable |
-| noise figure at typical (stretch) | 2.5 dB max | 2.35 dB | | tt only | noise |
-| input 1 dB compression (stretch) | -28 dBm min | -8.2 dBm | | tt only | p1db |
+| core current error 1 us after enable | 2% max | 0.25% | 0.31% | ss_hot | enable |
+| peak supply current in the enable testbench | 2 mA max | 0.64 mA | 0.71 mA | ff_cold | enable |
+| transient gain, whole circuit | 16 dB min | 24.9 dB | 24.4 dB | ff_hot | function |
+| noise figure under mismatch | 3.5 dB max | | 2.43 dB | sample 21 of 30 | noise |
+| gain under mismatch | 16 dB min | | 24.6 dB | sample 28 of 30 | sparam |
+| S11 under mismatch | -10 dB max | | -18.2 dB | sample 21 of 30 | sparam |
+| supply power under mismatch | 1100 uW max | | 873 uW | sample 30 of 30 | enable |
+| DC current into the mixer's 2 kohm | 0.1 uA max | 2.6e-8 uA | 3.5e-8 uA | ss_hot | enable |
+| noise figure at typical (stretch) | 2.5 dB max | 2.31 dB | | tt only | noise |
+| input 1 dB compression (stretch) | -28 dBm min | -6.5 dBm | | tt only | p1db |
 | model noise figure against .noise | 0.5 dB max | not built | | | model |
 
-The model row stays open in signoff/pending until the noise model is built. The transient gain agrees with the .ac gain within 0.03 dB at tt, which checks both benches.
+The peak supply current row is the project's own, since a capless supply regulator must absorb the start-up surge. The model row stays open in signoff/pending until the noise model is built.
+
+### From schematic to extracted
+
+The schematic figures come from `signoff sim signoff/lna.toml BENCH --corner C --samples 0` on the last schematic before drawing (commit e99705d), with its wire-load estimates and Lg at 44.4 nH. The extracted core moved the input resonance to 862 MHz, and Lg was then lowered to 39.5 nH. The worst corner is that of the extracted run.
+
+| figure | corner | schematic (Lg 44.4 nH) | extracted (Lg 39.5 nH) | move |
+|---|---|---|---|---|
+| noise figure, band maximum | tt | 2.21 dB | 2.31 dB | +0.10 dB |
+| noise figure, band maximum | ss_hot | 2.81 dB | 2.95 dB | +0.14 dB |
+| gain at 915 MHz | tt | 24.39 dB | 24.95 dB | +0.56 dB |
+| gain at 915 MHz | ff_hot | 23.68 dB | 24.37 dB | +0.69 dB |
+| S11, band maximum | tt | -22.3 dB | -19.5 dB | +2.8 dB |
+| S11, band maximum | ff_hot | -19.7 dB | -17.1 dB | +2.6 dB |
+| Rollett K minimum | tt | 6.31 | 1.71 | -4.60 |
+
+With the schematic's own Lg of 44.4 nH, the extracted core gave S11 of -8.9 dB at tt. K fell on the extracted core because the drawn src and gate carry more capacitance than their estimates, which lowers the frequency where src turns capacitive. It stays above 1.46 at every corner.
+
+### Noise shares, extracted
+
+Shares of the added noise at 915 MHz from the noise testbench, grouped by the nets that each extracted device touches.
+
+| contributor | tt | ss_hot |
+|---|---|---|
+| M1 | 41.9% | 42.3% |
+| load (Ld, Rdq, mixer) | 19.3% | 20.0% |
+| Lg | 17.1% | 14.7% |
+| M2 | 12.5% | 14.9% |
+| Ls | 6.4% | 5.5% |
+| src damper | 1.4% | 1.6% |
+| Rfeed | 1.3% | 1.0% |
+| rest of the bias | 0.15% | 0.13% |
 
 ![Gain and S11 over the corners](doc/img/gain_s11.png)
 ![Noise figure over the corners](doc/img/noise_figure.png)
 ![Start-up over the corners](doc/img/startup.png)
 
+The curves come from `make plots` on the extracted core.
+
+## Layout
+
+![lna_core layout](doc/img/lna_core_layout.png)
+
+The drawn core (lna_core) holds every device of lna_input, lna_cascode, lna_load and lna_bias in 16,585 um² (lna_core.area_um2 from `signoff run signoff/lna_core.toml`). Ls, Ld, Lg and the pad stay outside, and src and tank are pins for the spirals. M1's 44 fingers and MR share one row with MR at the centre and dummies at both ends, and M2 and MC share the row above in the same way. Cex sits beside M1, and Cin's bottom plate (metal3) is on the pad side. A VSS tap ring surrounds the core, and every n-well is tied to VDD. `make layout` runs layout/lna_core.py (gdstk), which writes build/gds/lna_core.gds, and `make layout-image` renders the picture above from it with KLayout.
+
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| pad_in | input | RF input at the chip pad, fed from the 50 ohm port through the off-chip Lg (39 nH, Q 40) |
+| pad_in | input | RF input at the chip pad, fed from the 50 ohm port through the off-chip Lg (39.5 nH, Q 40) |
 | out | output | to the mixer input (250 fF and 2 kohm), AC coupled inside the IP |
 | iref | input | 10 uA reference current, sunk by the IP, pin near 1.1 V |
 | en | input | enable, active high, 1.8 V CMOS |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 
-Ls (6.2 nH) and Ld (40 nH) are on-chip spirals, modelled as lumped parts with Q 6 outside the drawn core. Lg is a board part.
+The drawn core adds src and tank, the pins of Ls and Ld.
 
 ## Use
 
@@ -66,14 +109,14 @@ On a fresh machine with ngspice, the SKY130 PDK under `$PDK_ROOT` and signoff on
 
 | command | what it does |
 |---|---|
-| `make` | installs the pinned Python packages and runs the whole circuit in transient at typical (function bench) |
-| `make test` | installs the packages, runs the pytest tests, then `signoff run signoff/lna.toml` whole |
+| `make` | installs the pinned Python packages, draws the core and runs the whole circuit in transient at typical (function testbench) |
+| `make test` | installs the packages, runs the pytest tests, draws the core, then runs `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml` whole |
 
-Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of nfet_01v8 that the devices were sized from, `make p1db` runs the compression bench, and `make plots` remakes the curves above. `make crossings` runs the sparam, noise, enable, powerdown and function benches once at the process, supply, temperature and passive crossings that the locked corners leave out, and with both spirals' shunt capacitance at 1.5 and 0.67 times its estimate, then writes its table to doc/crossings.rst.
+Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of nfet_01v8 that the devices were sized from, `make spirals` the spiral table in sizing/spirals.txt, `make p1db` runs the compression testbench, `make plots` remakes the curves above and `make layout-image` the layout picture. `make crossings` runs the sparam, noise, enable, powerdown and function testbenches on the extracted core once at the process, supply, temperature and passive crossings that the locked corners leave out, and with both spirals' shunt capacitance at 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot, then writes its table to doc/crossings.rst.
 
 ## Sign-off
 
-signoff is a required tool, and its last line decides: only SIGNOFF PASS is signed off. It reads signoff/lna.toml, which includes the locked limits in signoff/lna.limits.toml, and prints SIGNOFF OPEN while any row, cell or planted fault is still listed in signoff/pending. Today it prints SIGNOFF OPEN, with the model row and the items not built yet (the noise model, the drawn core, the datasheet and the three planted faults) on that list.
+signoff is a required tool, and its last line decides: only SIGNOFF PASS is signed off. signoff/lna_core.toml (kind analog) signs off the drawn core: DRC in Magic and KLayout, LVS in Magic and netgen, extraction, the powerdown row on the core alone and the replica gate fault. It prints SIGNOFF PASS. signoff/lna.toml (kind models) runs every testbench of the whole amplifier on the extracted core and the two circuit faults. It prints SIGNOFF OPEN while any row, part or fault is listed in signoff/pending. On that list today are the model row, the noise model, the datasheet and the Cex fault, which no row catches (see doc/failures.rst).
 
 ## Layout of the tree
 
@@ -81,9 +124,10 @@ signoff is a required tool, and its last line decides: only SIGNOFF PASS is sign
 |---|---|
 | circuits | one SPICE subcircuit a block: lna_input, lna_cascode, lna_load, lna_bias, lna_core, lna, spiral |
 | benches | ngspice testbenches and the board fixture |
-| measure | the noise-figure measurement that the noise bench calls |
-| sizing | the gm/ID sweep and look-up |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| layout | the gdstk script of lna_core and its KLayout renderer |
+| measure | the noise-figure measurement that the noise testbench calls |
+| sizing | the gm/ID sweep and look-up, and the spiral calculation |
+| signoff | the two sign-off configurations, the locked limits and the pending list |
 | sweeps | the crossings configuration for `make crossings`, the scaled spiral model and the generator of doc/crossings.rst |
-| tests | pytest tests of the noise-figure measurement, with their inputs in tests/cases, and of the crossings table generator |
+| tests | pytest tests of the noise-figure measurement (inputs in tests/cases) and of the crossings table generator, and the planted faults in tests/faults |
 | doc | design review table, failure notes, the crossings table, the plot script and its curves |
