@@ -37,10 +37,12 @@ xm1_20 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.1
 xm1_21 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
 xm1_22 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
 
-* src damper, about 145 ohm in series with 0.52 pf, on chip beside m1
+* src damper, about 195 ohm in series with 0.78 pf, on chip beside m1
 * the spiral's own capacitance resonates ls near 3.5 ghz, above which src is capacitive and
 * the gate shows negative resistance. without the damper k falls to -0.43 at 3.7 ghz at tt
-* (sparam, schematic). the capacitor keeps its conductance, and so its noise, low at 915 mhz
-xrdamp src damp sky130_fd_pr__res_generic_po w=2 l=6
-xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* (sparam, schematic). the capacitor keeps its conductance, and so its noise, low at 915 mhz.
+* sized for k of 1.3 with the spirals' shunt capacitance at 1.5 times its estimate at ff_cold
+* (make crossings, extracted), for 0.03 db of noise figure at tt
+xrdamp src damp sky130_fd_pr__res_generic_po w=2 l=8
+xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=32
 .ends lna_input

@@ -9,7 +9,7 @@ M2_FINGERS, M2_W, M2_L = 44, 3.0, 0.15
 CIN_SIDE, CIN_COUNT = 25.0, 4
 CEX_SIDE = 4.6
 CTUNE_SIDE = 10.0
-CDAMP_W, CDAMP_L = 12.0, 21.4
+CDAMP_W, CDAMP_L = 12.0, 32.0
 COUT_SIDE = 38.0
 CVG_SIDE = CVCAS_SIDE = 20.0
 CTIME_SIDE = 36.0
@@ -17,7 +17,7 @@ CPRECHARGE_SIDE = 24.0
 
 # poly resistors: model, width, length, series segments
 RDQ = ("high", 1.0, 12.0, 1)
-RDAMP = ("generic", 2.0, 6.0, 1)
+RDAMP = ("generic", 2.0, 8.0, 1)
 RBOOST = ("high", 0.35, 20.0, 2)
 RSHIFT = ("high", 0.35, 40.0, 2)
 RCAS = ("high", 1.0, 30.0, 2)
