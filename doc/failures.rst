@@ -81,7 +81,7 @@ A met5 spiral of 40 nH that leaves Q 6 possible carries about 1.4 pF of its own,
 Rollett K of -0.43 at 3.7 GHz from the degeneration spiral
 -----------------------------------------------------------
 
-With Ls given its real shunt capacitance (820 fF for 5.14 nH), the spiral self-resonates near 3.5 GHz, src turns capacitive above it and the gate shows a negative resistance, so K fell to -0.43 at 3.7 GHz at tt. Cex was lowered to 45 fF so that the smaller Ctot needs less Ls, and a damper of 145 ohm res_generic_po in series with a 0.52 pF MIM now loads src. The damper's share of the noise is 1.4% at tt on the extracted core.
+With Ls given its real shunt capacitance (820 fF for 5.14 nH), the spiral self-resonates near 3.5 GHz, src turns capacitive above it and the gate shows a negative resistance, so K fell to -0.43 at 3.7 GHz at tt. Cex was lowered to 45 fF so that the smaller Ctot needs less Ls, and a damper of 145 ohm res_generic_po in series with a 0.52 pF MIM was put on src.
 
 Input resonance at 862 MHz on the extracted core
 ------------------------------------------------
@@ -101,9 +101,14 @@ Magic's capm.11 and KLayout's capm.2b_a flagged the damper MIM 1.0 um from the m
 Cex fault caught by no row
 --------------------------
 
-With Cex at a tenth of its size (1.45 x 1.45 um) in the schematic and the layout, the s11 row still holds on the extracted core, at -15.1 dB at tt and -13.98 dB at ff_hot, and the noise figure improves by 0.04 dB. Cex is 9% of Ctot at the noise optimum, so the match hardly depends on it. A Cex of 8 x 8 um (with Ls at 6.08 nH and Lg at 36.5 nH) would make the fault visible, but it raised the noise figure at tt from 2.30 to 2.69 dB on the extracted core, past the typical limit of 2.5 dB. The design keeps the 4.6 um Cex, and the fault stays listed as a miss in signoff/pending.
+With Cex at a tenth of its size (1.45 x 1.45 um) in the schematic and the layout, the s11 row still holds on the extracted core, at -14.4 dB at tt and -13.5 dB at ff_hot, and with the first damper the noise figure improved by 0.04 dB. Cex is 9% of Ctot at the noise optimum, so the match hardly depends on it. A Cex of 8 x 8 um (with Ls at 6.08 nH, Lg at 36.5 nH and the first damper) would make the fault visible, but it raised the noise figure at tt from 2.30 to 2.69 dB on the extracted core, past the typical limit of 2.5 dB. The design keeps the 4.6 um Cex, and the fault stays listed as a miss in signoff/pending.
 
 Replica gate fault first left the gate connected
 ------------------------------------------------
 
 The first patch for the replica gate fault dropped the poly between MR's finger and its gate pad, but the finger's end cap reaches the pad, so the gate stayed on vg and LVS still matched. The patch now removes the metal2 strap from the pad to the vg line, which leaves the gate open.
+
+Rollett K of 1.06 at the high spiral capacitance crossing
+---------------------------------------------------------
+
+On the extracted core, with both spirals' shunt capacitance at 1.5 times its estimate at ff_cold, the first damper (145 ohm, 0.52 pF) left K at 1.06 near 2.9 GHz (make crossings). The damper is now 195 ohm in series with 0.78 pF, which gives 1.31 there for 0.03 dB of noise figure at tt. A 0.52 pF damper at 97 ohm gave 0.78, and a 1 pF damper did not fit below Ctune.

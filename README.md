@@ -10,7 +10,7 @@ mudlark-listen is a 902 to 928 MHz low-noise amplifier hard IP for a sub-GHz IoT
                                                            | M1 --- x --- M2 +-- tank --Cout 2.9 pF-- out --> mixer
                                                            +- src            |                              (250 fF, 2 kohm)
                                                               |  \           vcas
-                                                      Ls 5.14 nH  Rdamp 145 ohm + Cdamp 0.52 pF
+                                                      Ls 5.14 nH  Rdamp 195 ohm + Cdamp 0.78 pF
                                                               |   |
                                                              vss vss
   bias: iref (10 uA) -> Rshift, MC cascode and MR replica -> vg --Rfeed 100 kohm-- gate
@@ -27,41 +27,41 @@ Every figure below is from the extracted core unless it is marked schematic. The
 
 | row | limit | tt | worst | at | bench |
 |---|---|---|---|---|---|
-| noise figure, 902 to 928 MHz | 3.5 dB max | 2.31 dB | 2.95 dB | ss_hot | noise |
-| gain, rf_in to mixer load, 915 MHz | 16 dB min | 24.9 dB | 24.4 dB | ff_hot | sparam |
-| S11, 902 to 928 MHz | -10 dB max | -19.5 dB | -17.1 dB | ff_hot | sparam |
-| Rollett K, 10 MHz to 6 GHz | 1 min | 1.71 (3.82 GHz) | 1.47 (3.49 GHz) | ff_cold | sparam |
+| noise figure, 902 to 928 MHz | 3.5 dB max | 2.33 dB | 2.96 dB | ss_hot | noise |
+| gain, rf_in to mixer load, 915 MHz | 16 dB min | 25.1 dB | 24.4 dB | ff_hot | sparam |
+| S11, 902 to 928 MHz | -10 dB max | -18.7 dB | -16.4 dB | ff_hot | sparam |
+| Rollett K, 10 MHz to 6 GHz | 1 min | 1.70 (4.22 GHz) | 1.49 (3.98 GHz) | ss_cold | sparam |
 | supply power | 1100 uW max | 768 uW | | tt only | enable |
 | power-down supply current | 2 uA max | 0.001 uA | 0.156 uA | ff_hot | powerdown |
-| core current error 1 us after enable | 2% max | 0.25% | 0.31% | ss_hot | enable |
+| core current error 1 us after enable | 2% max | 0.26% | 0.31% | ss_hot | enable |
 | peak supply current in the enable testbench | 2 mA max | 0.64 mA | 0.71 mA | ff_cold | enable |
-| transient gain, whole circuit | 16 dB min | 24.9 dB | 24.4 dB | ff_hot | function |
-| noise figure under mismatch | 3.5 dB max | | 2.43 dB | sample 21 of 30 | noise |
-| gain under mismatch | 16 dB min | | 24.6 dB | sample 28 of 30 | sparam |
-| S11 under mismatch | -10 dB max | | -18.2 dB | sample 21 of 30 | sparam |
-| supply power under mismatch | 1100 uW max | | 873 uW | sample 30 of 30 | enable |
+| transient gain, whole circuit | 16 dB min | 25.1 dB | 24.4 dB | ff_hot | function |
+| noise figure under mismatch | 3.5 dB max | | 2.41 dB | sample 10 of 30 | noise |
+| gain under mismatch | 16 dB min | | 24.9 dB | sample 21 of 30 | sparam |
+| S11 under mismatch | -10 dB max | | -18.1 dB | sample 1 of 30 | sparam |
+| supply power under mismatch | 1100 uW max | | 872 uW | sample 20 of 30 | enable |
 | DC current into the mixer's 2 kohm | 0.1 uA max | 2.6e-8 uA | 3.5e-8 uA | ss_hot | enable |
-| noise figure at typical (stretch) | 2.5 dB max | 2.31 dB | | tt only | noise |
-| input 1 dB compression (stretch) | -28 dBm min | -6.5 dBm | | tt only | p1db |
+| noise figure at typical (stretch) | 2.5 dB max | 2.33 dB | | tt only | noise |
+| input 1 dB compression (stretch) | -28 dBm min | -7.1 dBm | | tt only | p1db |
 | model noise figure against .noise | 0.5 dB max | not built | | | model |
 
 The peak supply current row is the project's own, since a capless supply regulator must absorb the start-up surge. The model row stays open in signoff/pending until the noise model is built.
 
 ### From schematic to extracted
 
-The schematic figures come from `signoff sim signoff/lna.toml BENCH --corner C --samples 0` on the last schematic before drawing (commit e99705d), with its wire-load estimates and Lg at 44.4 nH. The extracted core moved the input resonance to 862 MHz, and Lg was then lowered to 39.5 nH. The worst corner is that of the extracted run.
+The schematic figures come from `signoff sim signoff/lna.toml BENCH --corner C --samples 0` on the last schematic before drawing (commit e99705d), with its wire-load estimates and Lg at 44.4 nH. The extracted core moved the input resonance to 862 MHz, and Lg was then lowered to 39.5 nH. The src damper was also enlarged after drawing (195 ohm and 0.78 pF for 145 ohm and 0.52 pF), which accounts for 0.03 dB of the noise figure's move at tt. The worst corner is that of the extracted run.
 
 | figure | corner | schematic (Lg 44.4 nH) | extracted (Lg 39.5 nH) | move |
 |---|---|---|---|---|
-| noise figure, band maximum | tt | 2.21 dB | 2.31 dB | +0.10 dB |
-| noise figure, band maximum | ss_hot | 2.81 dB | 2.95 dB | +0.14 dB |
-| gain at 915 MHz | tt | 24.39 dB | 24.95 dB | +0.56 dB |
-| gain at 915 MHz | ff_hot | 23.68 dB | 24.37 dB | +0.69 dB |
-| S11, band maximum | tt | -22.3 dB | -19.5 dB | +2.8 dB |
-| S11, band maximum | ff_hot | -19.7 dB | -17.1 dB | +2.6 dB |
-| Rollett K minimum | tt | 6.31 | 1.71 | -4.60 |
+| noise figure, band maximum | tt | 2.21 dB | 2.33 dB | +0.12 dB |
+| noise figure, band maximum | ss_hot | 2.81 dB | 2.96 dB | +0.15 dB |
+| gain at 915 MHz | tt | 24.39 dB | 25.07 dB | +0.68 dB |
+| gain at 915 MHz | ff_hot | 23.68 dB | 24.41 dB | +0.73 dB |
+| S11, band maximum | tt | -22.3 dB | -18.7 dB | +3.6 dB |
+| S11, band maximum | ff_hot | -19.7 dB | -16.4 dB | +3.3 dB |
+| Rollett K minimum | tt | 6.31 | 1.70 | -4.61 |
 
-With the schematic's own Lg of 44.4 nH, the extracted core gave S11 of -8.9 dB at tt. K fell on the extracted core because the drawn src and gate carry more capacitance than their estimates, which lowers the frequency where src turns capacitive. It stays above 1.46 at every corner.
+With the schematic's own Lg of 44.4 nH, the extracted core gave S11 of -8.9 dB at tt. K fell on the extracted core because the drawn src and gate carry more capacitance than their estimates, which lowers the frequency where src turns capacitive. It stays above 1.48 at every corner. At the eleven crossings of `make crossings` on the extracted core every row holds, with K at least 1.16 (ff with passives high at -40 C) and S11 at most -15.3 dB (doc/crossings.rst).
 
 ### Noise shares, extracted
 
@@ -69,12 +69,12 @@ Shares of the added noise at 915 MHz from the noise testbench, grouped by the ne
 
 | contributor | tt | ss_hot |
 |---|---|---|
-| M1 | 41.9% | 42.3% |
-| load (Ld, Rdq, mixer) | 19.3% | 20.0% |
-| Lg | 17.1% | 14.7% |
-| M2 | 12.5% | 14.9% |
-| Ls | 6.4% | 5.5% |
-| src damper | 1.4% | 1.6% |
+| M1 | 41.9% | 42.4% |
+| load (Ld, Rdq, mixer) | 18.9% | 19.6% |
+| Lg | 16.8% | 14.6% |
+| M2 | 12.3% | 14.7% |
+| Ls | 6.1% | 5.1% |
+| src damper | 2.6% | 2.4% |
 | Rfeed | 1.3% | 1.0% |
 | rest of the bias | 0.15% | 0.13% |
 
