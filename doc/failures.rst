@@ -101,7 +101,7 @@ Magic's capm.11 and KLayout's capm.2b_a flagged the damper MIM 1.0 um from the m
 Cex fault caught by no row
 --------------------------
 
-With Cex at a tenth of its size (1.45 x 1.45 um) in the schematic and the layout, the s11 row still holds on the extracted core, at -14.4 dB at tt and -13.5 dB at ff_hot, and with the first damper the noise figure improved by 0.04 dB. Cex is 9% of Ctot at the noise optimum, so the match hardly depends on it. A Cex of 8 x 8 um (with Ls at 6.08 nH, Lg at 36.5 nH and the first damper) would make the fault visible, but it raised the noise figure at tt from 2.30 to 2.69 dB on the extracted core, past the typical limit of 2.5 dB. The design keeps the 4.6 um Cex, and the fault stays listed as a miss in signoff/pending.
+With Cex at a tenth of its size (1.45 x 1.45 um) in the schematic and the layout, the s11 row still holds on the extracted core, at -14.4 dB at tt and -13.5 dB at ff_hot, and with the first damper the noise figure improved by 0.04 dB. Cex is 9% of Ctot at the noise optimum, so the match hardly depends on it. A Cex of 6 x 6 um (Ls 5.5 nH, Lg 38.5 nH) raised the noise figure at tt to 2.47 dB, and its tenth (1.9 x 1.9 um) still left S11 at -12.5 dB at tt, -13.8 dB at ss_cold and -11.8 dB at ff_hot. A Cex of 8 x 8 um (Ls 6.08 nH, Lg 36.5 nH) raised it to 2.74 dB, past the typical limit of 2.5 dB, and its tenth (2.53 x 2.53 um) failed S11 at tt and ff_hot (-9.4 and -9.1 dB) but not at ss_cold (-10.15 dB). The design keeps the 4.6 um Cex, and the fault stays listed as a miss in signoff/pending.
 
 Replica gate fault first left the gate connected
 ------------------------------------------------
