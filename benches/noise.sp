@@ -23,6 +23,14 @@ set num_threads=1
 set numdgt=12
 op
 
+* rfeed carries no dc, so vg sits at the gate's level. on a netlist without the extracted
+* name, ifeed makes a floating node of its own at 0 v, and the rfeed figures would be wrong
+let vg_offset = abs(v(xdut.xcore.xbias_vg) - v(xdut.xcore.gate))
+if vg_offset > 0.05
+  echo "error: xdut.xcore.xbias_vg is not the core's vg net"
+  quit 1
+end
+
 * band, and the curve for the datasheet around it
 noise v(out) vsig lin 401 700e6 1100e6 1
 setplot noise1

@@ -112,3 +112,8 @@ Rollett K of 1.06 at the high spiral capacitance crossing
 ---------------------------------------------------------
 
 On the extracted core, with both spirals' shunt capacitance at 1.5 times its estimate at ff_cold, the first damper (145 ohm, 0.52 pF) left K at 1.06 near 2.9 GHz (make crossings). The damper is now 195 ohm in series with 0.78 pF, which gives 1.31 there for 0.03 dB of noise figure at tt. A 0.52 pF damper at 97 ohm gave 0.78, and a 1 pF damper did not fit below Ctune.
+
+Noise testbench silently wrong on the schematic
+-----------------------------------------------
+
+The Rfeed test current is placed on vg by its extracted name (xbias_vg). Run with ``--schematic``, where vg is xbias.vg, the current source made a floating node of its own, and the testbench still printed a noise figure with a Rfeed of 105 kohm read across the wrong nodes. The testbench now checks after the operating point that this node sits within 50 mV of the gate, as vg must since Rfeed carries no DC, and stops with an error otherwise.
