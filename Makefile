@@ -64,6 +64,9 @@ plots: layout
 	  mkdir -p build/plots/$$bench; \
 	  cp -r build/signoff/lna.sim.$$bench/spec/$$bench/$$corner build/plots/$$bench/$$corner || exit 1; \
 	done; done
+	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0 > /dev/null
+	mkdir -p build/plots/p1db
+	cp -r build/signoff/lna.sim.p1db/spec/p1db/tt build/plots/p1db/tt
 	$(PYTHON) doc/plots.py
 
 sparam noise enable powerdown: layout

@@ -22,17 +22,22 @@ xmix out 0 board_mixer
 
 .control
 set num_threads=1
-save rf_in out
+* m2's drain is the core's tank port and its source the core's net x
+save rf_in out xdut.tank xdut.xcore.x
 tran 20p 2.0u 0 20p
-linearize rf_in out
+let vds = v(xdut.tank) - v(xdut.xcore.x)
+linearize rf_in out vds
 
-* gain of each step over its last 24 cycles
+* gain of each step over its last 24 cycles, and m2's peak drain-source voltage over the whole step.
+* each entry starts from a sentinel and is checked afterwards, since a line that fails keeps the old value
 let steps = 20
-let gain = vector(steps)
+let gain = vector(steps)*0 + 1e99
+let vds_peak = vector(steps)*0 + 1e99
 let pin = vector(steps)
 let k = 0
 while k < steps
-  let t2 = 1.2e-6 + (k + 1)*40e-9
+  let t0 = 1.2e-6 + k*40e-9
+  let t2 = t0 + 40e-9
   let t1 = t2 - 24/915e6
   let inside = (time ge t1) & (time lt t2)
   let c = cos(2*pi*915e6*time)*inside
@@ -40,10 +45,32 @@ while k < steps
   let a_out = sqrt(mean(v(out)*c)^2 + mean(v(out)*s)^2)
   let a_in = sqrt(mean(v(rf_in)*c)^2 + mean(v(rf_in)*s)^2)
   let gain[k] = 20*log10(a_out/a_in)
+  let whole = (time ge t0) & (time lt t2)
+  * a whole step holds 2000 points at 20 ps
+  if mean(whole)*length(whole) > 1000
+    let vds_peak[k] = vecmax(vds*whole - 1e3*(1 - whole))
+  end
   let pin[k] = -40 + 2*k
   let k = k + 1
 end
-print gain
+let failed = 0
+let k = 0
+while k < steps
+  if gain[k] >= 1e98
+    echo "error: the gain of step $&k did not run"
+    let failed = 1
+  end
+  if vds_peak[k] >= 1e98
+    echo "error: the peak drain-source voltage of m2 at step $&k did not run"
+    let failed = 1
+  end
+  let k = k + 1
+end
+if failed > 0
+  quit 1
+end
+print pin gain vds_peak
+
 * first step where the gain has fallen by 1 db, interpolated
 let k = 1
 let found = 0
@@ -64,5 +91,41 @@ if found = 1
 else
   echo "no 1 db compression up to -2 dbm"
 end
+
+* m2 is rated 1.8 v, and the design review allows its drain-source voltage up to 1.95 v.
+* the limit is the first crossing of 1.95 v, interpolated, so every step below it stays within
+let vds_m2_peak_v = vecmax(vds_peak)
+echo "vds_m2_peak_v = $&vds_m2_peak_v"
+if vds_peak[0] > 1.95
+  echo "m2's peak drain-source voltage is above 1.95 v already at -40 dbm, so the input that keeps it within has no figure"
+else
+  let k = 1
+  let found = 0
+  while k < steps
+    if found = 0
+      if vds_peak[k] > 1.95
+        let frac = (1.95 - vds_peak[k-1])/(vds_peak[k] - vds_peak[k-1])
+        let vds_m2_limit_in_dbm = pin[k-1] + 2*frac
+        let found = 1
+      end
+    end
+    let k = k + 1
+  end
+  if found = 1
+    echo "vds_m2_limit_in_dbm = $&vds_m2_limit_in_dbm"
+  else
+    echo "m2's peak drain-source voltage stays within 1.95 v up to -2 dbm, the largest step, so the limit lies beyond the testbench and has no figure"
+  end
+end
+
+* input power, gain and m2's peak drain-source voltage per step, for the compression plot
+set steps_from = $curplot
+set wr_singlescale
+setplot new
+let pin = {$steps_from}.pin
+let gain = {$steps_from}.gain
+let vds_peak = {$steps_from}.vds_peak
+setscale pin
+wrdata p1db_steps.dat gain vds_peak
 .endc
 .end

@@ -110,11 +110,32 @@ def startup_figure():
     save(figure, "startup.png")
 
 
+def compression_figure():
+    data = columns(run_folder("p1db", "tt") / "p1db_steps.dat")
+    pin, gain, vds_peak = data[:, 0], data[:, 1], data[:, 2]
+    figure, gain_axis = plt.subplots(figsize=(6, 3.5))
+    vds_axis = gain_axis.twinx()
+    gain_axis.plot(pin, gain, "o-", markersize=3, color="C0", label="gain")
+    gain_axis.axhline(gain[0] - 1, color="C0", linestyle=":", linewidth=0.8, label="1 dB below small signal")
+    vds_axis.plot(pin, vds_peak, "s-", markersize=3, color="C3", label="M2 peak drain-source")
+    vds_axis.axhline(1.95, color="C3", linestyle="--", linewidth=0.8, label="1.95 V")
+    gain_axis.set_xlabel("available input power (dBm), 915 MHz")
+    gain_axis.set_ylabel("gain, rf_in to out (dB)", color="C0")
+    vds_axis.set_ylabel("M2 peak drain-source voltage (V)", color="C3")
+    gain_axis.set_title("Compression and M2 stress at tt, extracted", fontsize=10)
+    gain_axis.grid(True, alpha=0.3)
+    lines = gain_axis.get_lines() + vds_axis.get_lines()
+    gain_axis.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="center left")
+    figure.tight_layout()
+    save(figure, "compression.png")
+
+
 def main():
     IMAGES.mkdir(parents=True, exist_ok=True)
     sparam_figure()
     noise_figure_curve()
     startup_figure()
+    compression_figure()
 
 
 if __name__ == "__main__":
