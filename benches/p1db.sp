@@ -92,8 +92,8 @@ else
   echo "no 1 db compression up to -2 dbm"
 end
 
-* m2 is rated 1.8 v, and the design review allows its drain-source voltage up to 1.95 v.
-* the limit is the first crossing of 1.95 v, interpolated, so every step below it stays within
+* m2 is rated 1.8 v, and the datasheet gives the input that keeps its drain-source voltage
+* within 1.95 v. the limit is the first crossing, interpolated, so every step below it stays within
 let vds_m2_peak_v = vecmax(vds_peak)
 echo "vds_m2_peak_v = $&vds_m2_peak_v"
 if vds_peak[0] > 1.95
