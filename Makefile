@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG = signoff/lna.toml
 
-.PHONY: all setup function test noise-figure-tests signoff gmid spirals p1db crossings plots sparam noise enable powerdown layout layout-image clean
+.PHONY: all setup function test noise-figure-tests signoff gmid spirals p1db crossings plots sparam noise enable powerdown model friis layout layout-image clean
 
 all: setup function
 
@@ -68,6 +68,24 @@ plots: layout
 	mkdir -p build/plots/p1db
 	cp -r build/signoff/lna.sim.p1db/spec/p1db/tt build/plots/p1db/tt
 	$(PYTHON) doc/plots.py
+
+CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+MODEL_RUNS = build/signoff/lna.sim.model/spec/model
+
+# parameters, curves and touchstone files of the model at every corner, from the extracted core
+model: layout
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
+	  mkdir -p build/model/$$corner; \
+	  cp $(MODEL_RUNS)/$$corner/parameters.json $(MODEL_RUNS)/$$corner/model_curve.dat \
+	    $(MODEL_RUNS)/$$corner/lna_$$corner.s2p build/model/$$corner/ || exit 1; \
+	done
+
+# receiver budget at tt for a mixer given as make friis MIXER_NF=12 MIXER_GAIN=8 (dB)
+friis: layout
+	@test -n "$(MIXER_NF)" -a -n "$(MIXER_GAIN)" || { echo "give MIXER_NF and MIXER_GAIN in dB"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) model/friis.py $(MODEL_RUNS)/tt/parameters.json --mixer-nf $(MIXER_NF) --mixer-gain $(MIXER_GAIN)
 
 sparam noise enable powerdown: layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0

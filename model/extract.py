@@ -1,0 +1,234 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from lna_model import SPOT, ParameterError, responses
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# columns that the ports testbench writes for each driven port, after the frequency
+PORT_COLUMNS = ["i_pad", "i_src", "i_tank", "i_out", "gate", "x"]
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise ParameterError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def find(pattern, path):
+    text = Path(path).read_text()
+    match = re.search(pattern, text, re.M | re.I)
+    if not match:
+        raise ParameterError(f"{path}: no line matches {pattern!r}")
+    return match
+
+
+def stated(root):
+    """The application circuit and the spirals as the netlists state them."""
+    root = Path(root)
+    lna, board = root / "circuits/lna.sp", root / "benches/board.sp"
+    values = {}
+
+    def keep(name, value, where):
+        values[name] = (value, f"stated in {where}")
+
+    for name, spiral in (("ls", "xls"), ("ld", "xld")):
+        match = find(rf"^{spiral}\s.*\bl=(\S+)\s+q=(\S+)\s+cshunt=(\S+)", lna)
+        keep(f"{name}_h", spice_number(match[1]), f"circuits/lna.sp ({spiral})")
+        keep(f"{name}_q", spice_number(match[2]), f"circuits/lna.sp ({spiral})")
+        keep(f"{name}_shunt_f", spice_number(match[3]), f"circuits/lna.sp ({spiral})")
+    keep("cpad_f", spice_number(find(r"^cpad\s+\S+\s+\S+\s+(\S+)", lna)[1]), "circuits/lna.sp (cpad)")
+
+    keep("lg_h", spice_number(find(r"^\.subckt\s+board_lg\s.*\bl=(\S+)", board)[1]), "benches/board.sp (board_lg)")
+    match = find(r"^rlg\s.*\{6\.2832\*(\S+)\*l/(\S+)\}", board)
+    keep("q_hz", spice_number(match[1]), "benches/board.sp (rlg)")
+    keep("lg_q", spice_number(match[2]), "benches/board.sp (rlg)")
+    keep("rs_ohm", spice_number(find(r"^rport\s+\S+\s+\S+\s+(\S+)", board)[1]), "benches/board.sp (rport)")
+    keep("mixer_f", spice_number(find(r"^cmix\s+\S+\s+\S+\s+(\S+)", board)[1]), "benches/board.sp (cmix)")
+    keep("mixer_ohm", spice_number(find(r"^rmix\s+\S+\s+\S+\s+(\S+)", board)[1]), "benches/board.sp (rmix)")
+    return values
+
+
+def read_port(path):
+    """Frequency and {column: complex vector} of one wrdata file of the ports testbench."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ParameterError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 3 * len(PORT_COLUMNS) or data.shape[0] < 2:
+        raise ParameterError(f"{path}: expected {3 * len(PORT_COLUMNS)} columns on two or more lines")
+    if not np.all(np.isfinite(data)):
+        raise ParameterError(f"{path}: NaN or infinite value")
+    freq = data[:, 0]
+    if not np.all(data[:, 0::3] == freq[:, None]):
+        raise ParameterError(f"{path}: the vectors are on different frequencies")
+    columns = {}
+    for number, name in enumerate(PORT_COLUMNS):
+        value = data[:, 1 + 3 * number] + 1j * data[:, 2 + 3 * number]
+        # ngspice gives a source's current from its plus node through it, so flip it into the core
+        columns[name] = -value if name.startswith("i_") else value
+    return freq, columns
+
+
+def port_parameters(folder):
+    """Input network, m1, m2 and tank from the core with one port driven at a time.
+
+    Every port is held at its dc level and driven in turn with 1 V
+    (files ports_pad, ports_src, ports_tank and ports_out), and
+    the gate and x nets are probed. Each element comes from the equation in
+    which it is best conditioned, in this order.
+    """
+    folder = Path(folder)
+    runs = {}
+    freq = None
+    for port in ("pad", "src", "tank", "out"):
+        freq_port, runs[port] = read_port(folder / f"ports_{port}")
+        if freq is not None and not np.array_equal(freq, freq_port):
+            raise ParameterError(f"ports_{port} is on other frequencies than ports_pad")
+        freq = freq_port
+    if not freq[0] < SPOT < freq[-1]:
+        raise ParameterError(f"the port runs span {freq[0]:g} to {freq[-1]:g} Hz, not {SPOT:g} Hz")
+    pad, src, tank, out = (runs[port] for port in ("pad", "src", "tank", "out"))
+    s = 2j * math.pi * freq
+
+    # dc block: with src driven and pad held, the pad's current comes only through cin
+    cin = (src["i_pad"] / (-s * src["gate"])).real
+    cpad = ((pad["i_pad"] - s * cin * (1 - pad["gate"])) / s).real
+
+    # gate node with pad driven and with src driven: ygate, ctot and cgd
+    ygate, ctot, cgd = (np.empty(len(freq), dtype=complex) for _ in range(3))
+    for k in range(len(freq)):
+        rows = []
+        for run, vs in ((pad, 0.0), (src, 1.0)):
+            g, x = run["gate"][k], run["x"][k]
+            rows.append([g, s[k] * (g - vs), s[k] * (g - x)])
+        through_cin = [s[k] * cin[k] * (1 - pad["gate"][k]), -s[k] * cin[k] * src["gate"][k]]
+        a = np.array(rows)
+        real = np.block([[a.real[:, :1], -a.imag[:, :1], a.real[:, 1:]],
+                         [a.imag[:, :1], a.real[:, :1], a.imag[:, 1:]]])
+        solution = np.linalg.solve(real, np.concatenate([np.real(through_cin), np.imag(through_cin)]))
+        ygate[k], ctot[k], cgd[k] = solution[0] + 1j * solution[1], solution[2], solution[3]
+
+    # m2 as seen from x, with the tank held: all of the current into x comes from the tank
+    gm2 = -pad["i_tank"] / pad["x"]
+
+    # m1's gm and drain admittance from the src current with the pad driven and the tank driven
+    gm, yo1 = (np.empty(len(freq), dtype=complex) for _ in range(2))
+    for k in range(len(freq)):
+        a = -np.array([[pad["gate"][k], pad["x"][k]], [tank["gate"][k], tank["x"][k]]])
+        b = np.array([pad["i_src"][k] + s[k] * ctot[k] * pad["gate"][k],
+                      tank["i_src"][k] + s[k] * ctot[k] * tank["gate"][k]])
+        gm[k], yo1[k] = np.linalg.solve(a, b)
+
+    def m1_current(run, vs):
+        return gm * (run["gate"] - vs) + yo1 * (run["x"] - vs)
+
+    # x node with the pad driven, then the body effect with src driven
+    yx = (-s * cgd * (pad["x"] - pad["gate"]) - m1_current(pad, 0.0) - gm2 * pad["x"]) / pad["x"]
+    gmb = (yx * src["x"] + s * cgd * (src["x"] - src["gate"]) + m1_current(src, 1.0) + gm2 * src["x"])
+    ysrc = src["i_src"] - s * ctot * (1 - src["gate"]) + m1_current(src, 1.0) - gmb
+
+    # m2's output admittance from the x node with the tank driven, then the tank itself
+    gds2 = (yx * tank["x"] + s * cgd * (tank["x"] - tank["gate"]) + m1_current(tank, 0.0)
+            + gm2 * tank["x"])
+    cout = (-out["i_tank"] / s).real
+    ytank = tank["i_tank"] - s * cout + gm2 * tank["x"] - gds2
+    yout = out["i_out"] - s * cout
+
+    at = int(np.argmin(abs(freq - SPOT)))
+    if abs(freq[at] - SPOT) > 1e3:
+        raise ParameterError(f"the port runs have no point at {SPOT:g} Hz")
+    w = 2 * math.pi * SPOT
+
+    # src: junctions and wiring in parallel with the damper's resistor and capacitor
+    def damper_error(values):
+        csrc, rdamp, cdamp = values * np.array([1e-12, 100.0, 1e-12])
+        model = s * csrc + s * cdamp / (1 + s * rdamp * cdamp)
+        return np.concatenate([(model - ysrc).real, (model - ysrc).imag]) / abs(ysrc).max()
+
+    fit = least_squares(damper_error, [0.3, 2.0, 0.8], bounds=([0, 0, 0], [np.inf] * 3))
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.02:
+        raise ParameterError(f"the src admittance does not fit a capacitor beside a damper "
+                             f"(worst error {np.max(np.abs(fit.fun)):.3f} of its largest value)")
+    csrc, rdamp, cdamp = fit.x * np.array([1e-12, 100.0, 1e-12])
+
+    ports = "ports testbench"
+    values = {
+        "cin_f": (cin[at], f"{ports}, src driven: pad current over the gate's voltage"),
+        "cpad_core_f": (cpad[at], f"{ports}, pad driven: pad current less cin's"),
+        "cgate_f": (ygate[at].imag / w, f"{ports}, gate node with pad and src driven in turn"),
+        "ggate_s": (ygate[at].real, f"{ports}, gate node with pad and src driven in turn"),
+        "ctot_f": (ctot[at], f"{ports}, gate node with pad and src driven in turn"),
+        "cgd_f": (cgd[at], f"{ports}, gate node with pad and src driven in turn"),
+        "gm_s": (abs(gm[at]), f"{ports}, src current with pad and tank driven in turn"),
+        "gm_delay_s": (-np.angle(gm[at]) / w, f"{ports}, phase of gm at 915 MHz"),
+        "go1_s": (yo1[at].real, f"{ports}, src current with pad and tank driven in turn"),
+        "cds1_f": (yo1[at].imag / w, f"{ports}, src current with pad and tank driven in turn"),
+        "gmb_s": (gmb[at].real, f"{ports}, x node with src driven"),
+        "csrc_f": (csrc, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
+        "rdamp_ohm": (rdamp, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
+        "cdamp_f": (cdamp, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
+        "cx_f": (yx[at].imag / w, f"{ports}, x node with pad driven"),
+        "gx_s": (yx[at].real, f"{ports}, x node with pad driven"),
+        "gm2_s": (gm2[at].real, f"{ports}, tank current over x's voltage with pad driven"),
+        "gds2_s": (gds2[at].real, f"{ports}, x node with tank driven"),
+        "cds2_f": (gds2[at].imag / w, f"{ports}, x node with tank driven"),
+        "ctank_f": (ytank[at].imag / w, f"{ports}, tank driven: tank current less cout's and m2's"),
+        "gtank_s": (ytank[at].real, f"{ports}, tank driven: tank current less cout's and m2's"),
+        "cout_f": (cout[at], f"{ports}, out driven: tank current"),
+        "cout_bottom_f": (yout[at].imag / w, f"{ports}, out driven: out current less cout's"),
+        "gout_s": (max(yout[at].real, 0.0), f"{ports}, out driven: out current less cout's"),
+    }
+    return {name: (float(value), run) for name, (value, run) in values.items()}
+
+
+def group_powers(path, netlists, core, rules):
+    """Output noise power of each device group of a one-point .noise run, in V^2/Hz."""
+    from noise_figure import core_devices, device_group, generator_powers, read_vectors
+
+    powers = generator_powers(read_vectors(path))
+    prefix, leaves = core_devices(netlists, core)
+    sums = {name: 0.0 for name, _, _ in rules}
+    for generator, power in powers.items():
+        name = device_group(generator, prefix, leaves, rules)
+        if name in sums:
+            sums[name] += power
+    for name, power in sums.items():
+        if power <= 0:
+            raise ParameterError(f"{path}: no noise from the {name} devices")
+    return sums
+
+
+def transistor_noise(values, temp_k, measured):
+    """gamma1, delta1 and gamma2 that give the measured m1 and m2 noise at each source resistance.
+
+    measured is [(source resistance, {"m1": V^2/Hz, "m2": V^2/Hz})]. Drain
+    noise and gate noise enter m1's power as gamma1 a + delta1 b + sqrt(gamma1
+    delta1) c, so the two unknowns come from two or more source resistances.
+    """
+    if len(measured) < 2:
+        raise ParameterError("the transistors' noise needs runs from two source resistances")
+
+    def powers(gamma1, delta1, gamma2, rs):
+        trial = {**values, "gamma1": gamma1, "delta1": delta1, "gamma2": gamma2}
+        return responses(trial, temp_k, SPOT, 1 / rs)["powers"]
+
+    def error(unknowns):
+        gamma1, delta1 = unknowns
+        return [powers(gamma1, delta1, 1.0, rs)["m1"] / sim["m1"] - 1 for rs, sim in measured]
+
+    fit = least_squares(error, [1.0, 0.1], bounds=([0, 0], [np.inf, np.inf]), x_scale=[1.0, 1.0])
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.05:
+        raise ParameterError(f"m1's noise does not fit drain and gate noise (worst error "
+                             f"{np.max(np.abs(fit.fun)):.3f})")
+    gamma1, delta1 = fit.x
+    ratios = [sim["m2"] / powers(gamma1, delta1, 1.0, rs)["m2"] for rs, sim in measured]
+    gamma2 = float(np.mean(ratios))
+    if max(abs(ratio / gamma2 - 1) for ratio in ratios) > 0.05:
+        raise ParameterError(f"m2's noise does not follow one gamma at both source resistances: {ratios}")
+    return {"gamma1": float(gamma1), "delta1": float(delta1), "gamma2": gamma2, "fit": fit.fun}
