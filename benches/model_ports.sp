@@ -32,6 +32,22 @@ ifeed xcore.xbias_vg xcore.gate dc 0 ac 0
 set num_threads=1
 set numdgt=12
 op
+
+* application elements as simulated, so that a corner's own values reach the model
+let lg_h = @l.xlg.lg[inductance]
+let lg_loss_ohm = @r.xlg.rlg[resistance]
+let rs_ohm = @r.xport.rport[resistance]
+let cpad_f = @c.xamp.cpad[capacitance]
+let ls_h = @l.xamp.xls.lcoil[inductance]
+let ls_loss_ohm = @r.xamp.xls.rloss[resistance]
+let ls_shunt_f = @c.xamp.xls.ca[capacitance] + @c.xamp.xls.cb[capacitance]
+let ld_h = @l.xamp.xld.lcoil[inductance]
+let ld_loss_ohm = @r.xamp.xld.rloss[resistance]
+let ld_shunt_f = @c.xamp.xld.ca[capacitance] + @c.xamp.xld.cb[capacitance]
+let mixer_f = @c.xmix.cmix[capacitance]
+let mixer_ohm = @r.xmix.rmix[resistance]
+print lg_h lg_loss_ohm rs_ohm cpad_f ls_h ls_loss_ohm ls_shunt_f ld_h ld_loss_ohm ld_shunt_f mixer_f mixer_ohm
+
 let src_dc = v(xamp.src)
 let tank_dc = v(xamp.tank)
 alter vsrc dc = $&src_dc

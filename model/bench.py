@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from extract import group_powers, port_parameters, stated, transistor_noise  # noqa: E402
+from extract import application, group_powers, port_parameters, transistor_noise  # noqa: E402
 from lna_model import ParameterError, load_parameters, responses, spot, write_touchstone  # noqa: E402
 
 SOURCE_RESISTANCES = (25, 100)
@@ -90,7 +90,7 @@ def main():
 
     # port runs of the core for the small-signal elements
     log = ngspice(deck("benches/model_ports.sp", folder, header, netlist), folder)
-    entries = {**stated(ROOT), **port_parameters(folder)}
+    entries = {**application(log), **port_parameters(folder)}
     entries["rfeed_ohm"] = (printed(log, "rfeed_ohm", "model_ports.sp"),
                             "ports testbench, 1 A across rfeed at 10 Hz")
 

@@ -7,50 +7,39 @@ from scipy.optimize import least_squares
 
 from lna_model import SPOT, ParameterError, responses
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
 # columns that the ports testbench writes for each driven port, after the frequency
 PORT_COLUMNS = ["i_pad", "i_src", "i_tank", "i_out", "gate", "x"]
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if not match:
-        raise ParameterError(f"not a SPICE number: {text!r}")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+APPLICATION = ["lg_h", "lg_loss_ohm", "rs_ohm", "cpad_f", "ls_h", "ls_loss_ohm", "ls_shunt_f",
+               "ld_h", "ld_loss_ohm", "ld_shunt_f", "mixer_f", "mixer_ohm"]
 
 
-def find(pattern, path):
-    text = Path(path).read_text()
-    match = re.search(pattern, text, re.M | re.I)
-    if not match:
-        raise ParameterError(f"{path}: no line matches {pattern!r}")
-    return match
+def application(log):
+    """Board, pad and spiral elements as the ports testbench printed them from its simulation.
 
+    A coil's loss is kept as its Q at 915 MHz, the frequency at which the
+    netlists state it.
+    """
+    printed = {}
+    for name in APPLICATION:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise ParameterError(f"the ports testbench printed no {name}")
+        value = float(match[1])
+        if not math.isfinite(value) or value <= 0:
+            raise ParameterError(f"the ports testbench printed {name} = {match[1]}")
+        printed[name] = value
 
-def stated(root):
-    """The application circuit and the spirals as the netlists state them."""
-    root = Path(root)
-    lna, board = root / "circuits/lna.sp", root / "benches/board.sp"
-    values = {}
-
-    def keep(name, value, where):
-        values[name] = (value, f"stated in {where}")
-
-    for name, spiral in (("ls", "xls"), ("ld", "xld")):
-        match = find(rf"^{spiral}\s.*\bl=(\S+)\s+q=(\S+)\s+cshunt=(\S+)", lna)
-        keep(f"{name}_h", spice_number(match[1]), f"circuits/lna.sp ({spiral})")
-        keep(f"{name}_q", spice_number(match[2]), f"circuits/lna.sp ({spiral})")
-        keep(f"{name}_shunt_f", spice_number(match[3]), f"circuits/lna.sp ({spiral})")
-    keep("cpad_f", spice_number(find(r"^cpad\s+\S+\s+\S+\s+(\S+)", lna)[1]), "circuits/lna.sp (cpad)")
-
-    keep("lg_h", spice_number(find(r"^\.subckt\s+board_lg\s.*\bl=(\S+)", board)[1]), "benches/board.sp (board_lg)")
-    match = find(r"^rlg\s.*\{6\.2832\*(\S+)\*l/(\S+)\}", board)
-    keep("q_hz", spice_number(match[1]), "benches/board.sp (rlg)")
-    keep("lg_q", spice_number(match[2]), "benches/board.sp (rlg)")
-    keep("rs_ohm", spice_number(find(r"^rport\s+\S+\s+\S+\s+(\S+)", board)[1]), "benches/board.sp (rport)")
-    keep("mixer_f", spice_number(find(r"^cmix\s+\S+\s+\S+\s+(\S+)", board)[1]), "benches/board.sp (cmix)")
-    keep("mixer_ohm", spice_number(find(r"^rmix\s+\S+\s+\S+\s+(\S+)", board)[1]), "benches/board.sp (rmix)")
+    run = "ports testbench, the applied amplifier's element"
+    values = {name: (printed[name], run) for name in ("rs_ohm", "cpad_f", "mixer_f", "mixer_ohm")}
+    for coil in ("lg", "ls", "ld"):
+        inductance, loss = printed[f"{coil}_h"], printed[f"{coil}_loss_ohm"]
+        values[f"{coil}_h"] = (inductance, run)
+        values[f"{coil}_q"] = (2 * math.pi * SPOT * inductance / loss, f"{run}, from its series resistance")
+    for coil in ("ls", "ld"):
+        values[f"{coil}_shunt_f"] = (printed[f"{coil}_shunt_f"], f"{run}, both ends")
+    values["q_hz"] = (SPOT, "the frequency at which every coil's q is quoted")
     return values
 
 

@@ -17,7 +17,7 @@ Z0 = 50.0
 GATE_CORRELATION = 0.395j
 
 PARAMETERS = {
-    # application circuit and spirals, as stated in the netlists
+    # application circuit, pad and spirals, as simulated
     "rs_ohm", "lg_h", "lg_q", "cpad_f", "ls_h", "ls_q", "ls_shunt_f", "ld_h", "ld_q", "ld_shunt_f",
     "mixer_f", "mixer_ohm", "q_hz",
     # input network and m1, from the core's port admittances
