@@ -1,0 +1,428 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+from extract import port_parameters, read_port, spice_number, stated, transistor_noise  # noqa: E402
+from lna_model import (  # noqa: E402
+    SPOT, Nodal, ParameterError, friis, load_parameters, noise_parameters, responses, two_port, write_touchstone,
+)
+
+# van der Ziel's long-channel correlation of gate and drain noise
+CORRELATION = 0.395
+
+
+def case(name):
+    return load_parameters(CASES / f"model_{name}.json")
+
+
+# input network at resonance
+
+@pytest.mark.parametrize("freq", [915e6, 800e6])
+def test_lossless_input_resistance_is_gm_ls_over_ctot(freq):
+    p, temp_k = case("lossless")
+    zin = responses(p, temp_k, freq)["zin"]
+    w = 2 * math.pi * freq
+
+    # 10 mS * 2 nH / 400 fF is 50 ohm at every frequency
+    assert p["gm_s"] * p["ls_h"] / p["ctot_f"] == pytest.approx(50.0)
+    assert zin.real == pytest.approx(50.0, rel=0.01)
+    assert zin.imag == pytest.approx(w * (p["lg_h"] + p["ls_h"]) - 1 / (w * p["ctot_f"]), abs=0.05)
+
+
+def test_lossless_input_resonates_lg_and_ls_with_ctot():
+    p, temp_k = case("lossless")
+    resonance = 1 / (2 * math.pi * math.sqrt((p["lg_h"] + p["ls_h"]) * p["ctot_f"]))
+    assert resonance == pytest.approx(918.88e6, rel=1e-5)
+
+    # the reactance moves by about 1 ohm per MHz here
+    zin = responses(p, temp_k, resonance)["zin"]
+    assert abs(zin.imag) < 0.05
+    assert abs(responses(p, temp_k, resonance - 1e6)["zin"].imag) > 0.5
+
+
+def test_two_port_of_a_unilateral_core():
+    p, temp_k = case("lossless")
+    s = two_port(p, SPOT)
+    zin = responses(p, temp_k, SPOT)["zin"]
+
+    # the case's micro-ohm spiral resistances cost about six digits of zin
+    assert s[0, 0] == pytest.approx((zin - 50) / (zin + 50), abs=1e-5)
+    assert abs(s[0, 1]) < 1e-9
+    assert abs(s[1, 0]) > 1
+
+
+# noise of lg alone
+
+@pytest.mark.parametrize("freq", [915e6, 850e6])
+def test_lg_loss_alone_sets_the_noise_factor(freq):
+    p, temp_k = case("lg_loss")
+    assert temp_k == pytest.approx(358.15)
+    r_lg = 2 * math.pi * p["q_hz"] * p["lg_h"] / p["lg_q"]
+
+    # the source and lg's resistance are in series in one loop
+    expected = 1 + r_lg / p["rs_ohm"] * temp_k / 290
+    assert expected == pytest.approx(1.2592, abs=1e-4)
+    assert responses(p, temp_k, freq)["factor"] == pytest.approx(expected, rel=0.005)
+
+
+# friis
+
+def test_friis_weighs_the_second_stage_by_the_first_gain():
+    forward = friis([(2, 15), (10, 6)])
+    reverse = friis([(10, 6), (2, 15)])
+
+    # 10 log10(1.5849 + 9 / 31.623) and 10 log10(10 + 0.5849 / 3.9811)
+    assert forward == pytest.approx(2.7173, abs=1e-4)
+    assert reverse == pytest.approx(10.0633, abs=1e-4)
+    assert reverse - forward > 7
+
+
+def test_friis_needs_a_stage():
+    with pytest.raises(ValueError, match="at least one stage"):
+        friis([])
+
+
+# parameter files
+
+def test_case_loads():
+    p, temp_k = case("lossless")
+    assert len(p) == 41
+    assert temp_k == pytest.approx(300.15)
+    assert p["ctot_f"] == 400e-15
+
+
+def edited(tmp_path, change):
+    data = json.loads((CASES / "model_lossless.json").read_text())
+    change(data)
+    path = tmp_path / "edited.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def drop_gm(data):
+    del data["parameters"]["gm_s"]
+
+
+def ctot_as_text(data):
+    data["parameters"]["ctot_f"]["value"] = "400f"
+
+
+def gm_as_boolean(data):
+    data["parameters"]["gm_s"]["value"] = True
+
+
+def add_unknown(data):
+    data["parameters"]["cmiller_f"] = {"value": 1e-13, "run": "test case value"}
+
+
+def drop_run(data):
+    del data["parameters"]["ls_h"]["run"]
+
+
+def drop_temperature(data):
+    del data["temp_c"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (drop_gm, r"missing parameters gm_s$"),
+    (ctot_as_text, r"ctot_f is not a number: '400f'"),
+    (gm_as_boolean, r"gm_s is not a number"),
+    (add_unknown, r"unknown parameter cmiller_f"),
+    (drop_run, r"ls_h needs a value and the run"),
+    (drop_temperature, r"no temperature"),
+])
+def test_bad_parameter_fails(tmp_path, change, words):
+    with pytest.raises(ParameterError, match=words):
+        load_parameters(edited(tmp_path, change))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError, match=r"cannot read .*absent\.json"):
+        load_parameters(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(ParameterError, match=r"model_garbled\.json: not JSON"):
+        case("garbled")
+
+
+# noise parameters
+
+def test_noise_parameters_give_the_noise_factor():
+    # model_tt.json is the parameters.json that the model testbench writes at tt
+    p, temp_k = case("tt")
+    found = noise_parameters(p, temp_k, SPOT)
+    fmin, rn, yopt = found["fmin"], found["rn"], found["yopt"]
+    assert 1 < fmin < 2 and rn > 0 and yopt.real > 0
+    assert found["gamma_opt"] == pytest.approx((0.02 - yopt) / (0.02 + yopt))
+    assert responses(p, temp_k, SPOT, yopt)["factor"] == pytest.approx(fmin, rel=1e-6)
+
+    for ys in (0.025 + 0.005j, 0.008 - 0.015j):
+        factor = responses(p, temp_k, SPOT, ys)["factor"]
+        assert factor > 1.01 * fmin
+        assert factor == pytest.approx(fmin + rn / ys.real * abs(ys - yopt) ** 2, rel=1e-6)
+
+
+def intrinsic_noise():
+    p, temp_k = case("intrinsic")
+    assert temp_k == pytest.approx(290)
+    w = 2 * math.pi * SPOT
+    ratio = math.sqrt(p["delta1"] / (5 * p["gamma1"]))
+    return p, noise_parameters(p, temp_k, SPOT), w * p["ctot_f"], ratio
+
+
+def test_m1_alone_has_the_long_channel_fmin():
+    p, found, susceptance, ratio = intrinsic_noise()
+    uncorrelated = 1 - CORRELATION**2
+    assert found["rn"] == pytest.approx(p["gamma1"] / p["gm_s"], rel=1e-3)
+    assert found["yopt"].real == pytest.approx(susceptance * ratio * math.sqrt(uncorrelated), rel=1e-3)
+    fmin = 1 + 2 / math.sqrt(5) * susceptance / p["gm_s"] * math.sqrt(p["gamma1"] * p["delta1"] * uncorrelated)
+    assert found["fmin"] == pytest.approx(fmin, rel=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "lna_model puts the m1 cross term in as E[ig id*] = -0.395j sqrt(ig^2 id^2), the conjugate of van der "
+    "Ziel's +0.395j for gate noise drawn from the gate and drain noise from drain to source, so m1 alone "
+    "gives Bopt = -1.25 w Ctot instead of -0.75 w Ctot"))
+def test_m1_alone_has_the_long_channel_bopt():
+    p, found, susceptance, ratio = intrinsic_noise()
+
+    # the correlated gate noise cancels part of the drain noise that Ctot refers to the gate
+    assert found["yopt"].imag == pytest.approx(-susceptance * (1 - CORRELATION * ratio), rel=0.01)
+
+
+def test_touchstone_file_holds_the_two_port_and_its_noise(tmp_path):
+    skrf = pytest.importorskip("skrf")
+    p, temp_k = case("core")
+    path = tmp_path / "lna_test.s2p"
+    write_touchstone(p, temp_k, path, start=815e6, stop=1015e6, points=9)
+    network = skrf.Network(str(path))
+
+    at = int(np.argmin(abs(network.f - SPOT)))
+    assert network.f[at] == pytest.approx(SPOT)
+    expected = noise_parameters(p, temp_k, SPOT, load="open")
+    assert network.s[at] == pytest.approx(two_port(p, SPOT), rel=1e-6)
+    assert network.nfmin[at] == pytest.approx(expected["fmin"], rel=1e-6)
+    assert network.rn[at] == pytest.approx(expected["rn"], rel=1e-6)
+    assert network.g_opt[at] == pytest.approx(expected["gamma_opt"], rel=1e-6)
+
+
+# port extraction
+
+PORTS = ["pad", "src", "tank", "out"]
+PROBES = ["gate", "x"]
+PORT_FREQUENCIES = np.linspace(715e6, 1115e6, 17)
+
+
+def core_matrix(p, freq):
+    s = 2j * math.pi * freq
+    net = Nodal(PORTS + PROBES + ["damp"])
+
+    # input network
+    net.admittance("pad", "0", s * p["cpad_core_f"])
+    net.admittance("pad", "gate", s * p["cin_f"])
+    net.admittance("gate", "0", p["ggate_s"] + s * p["cgate_f"])
+    net.admittance("gate", "src", s * p["ctot_f"])
+    net.admittance("gate", "x", s * p["cgd_f"])
+
+    # m1 and the src node
+    net.transconductance("x", "src", "gate", "src", p["gm_s"] * np.exp(-s * p["gm_delay_s"]))
+    net.transconductance("x", "src", "0", "src", p["gmb_s"])
+    net.admittance("x", "src", p["go1_s"] + s * p["cds1_f"])
+    net.admittance("src", "0", s * p["csrc_f"])
+    net.admittance("src", "damp", 1 / p["rdamp_ohm"])
+    net.admittance("damp", "0", s * p["cdamp_f"])
+
+    # x node, m2, tank and output
+    net.admittance("x", "0", p["gx_s"] + s * p["cx_f"])
+    net.transconductance("tank", "x", "0", "x", p["gm2_s"])
+    net.transconductance("tank", "x", "tank", "0", p["gds2_s"] + s * p["cds2_f"])
+    net.admittance("tank", "0", p["gtank_s"] + s * p["ctank_f"])
+    net.admittance("tank", "out", s * p["cout_f"])
+    net.admittance("out", "0", p["gout_s"] + s * p["cout_bottom_f"])
+    return net
+
+
+def write_port_runs(p, folder):
+    lines = {port: [] for port in PORTS}
+    for freq in PORT_FREQUENCIES:
+        net = core_matrix(p, freq)
+        held = [net.node(name) for name in PORTS]
+        inner = [net.node(name) for name in PROBES + ["damp"]]
+        y = net.y
+        for driven in PORTS:
+            ports = np.array([1.0 if port == driven else 0.0 for port in PORTS])
+            voltages = np.linalg.solve(y[np.ix_(inner, inner)], -y[np.ix_(inner, held)] @ ports)
+            into_core = y[np.ix_(held, held)] @ ports + y[np.ix_(held, inner)] @ voltages
+
+            # ngspice gives a source's current from its plus node through it, which is out of the core
+            columns = [*(-into_core), voltages[0], voltages[1]]
+            lines[driven].append(" ".join(f"{freq:.12e} {value.real:.15e} {value.imag:.15e}" for value in columns))
+    for port in PORTS:
+        (folder / f"ports_{port}").write_text("\n".join(lines[port]) + "\n")
+
+
+def test_port_runs_give_back_the_core(tmp_path):
+    p, _ = case("core")
+    assert SPOT in PORT_FREQUENCIES
+    write_port_runs(p, tmp_path)
+    found = port_parameters(tmp_path)
+
+    assert found.keys() == {"cin_f", "cpad_core_f", "cgate_f", "ggate_s", "ctot_f", "cgd_f", "gm_s", "gm_delay_s",
+                            "gmb_s", "go1_s", "cds1_f", "csrc_f", "rdamp_ohm", "cdamp_f", "cx_f", "gx_s", "gm2_s",
+                            "gds2_s", "cds2_f", "ctank_f", "gtank_s", "cout_f", "cout_bottom_f", "gout_s"}
+    for name, (value, run) in found.items():
+        assert value == pytest.approx(p[name], rel=0.01), name
+        assert run.startswith("ports testbench"), name
+
+
+def test_port_file_reads_currents_into_the_core(tmp_path):
+    p, _ = case("core")
+    write_port_runs(p, tmp_path)
+    freq, columns = read_port(tmp_path / "ports_src")
+    assert freq == pytest.approx(PORT_FREQUENCIES)
+
+    # with src driven and pad held, cin draws current out of the pad
+    s = 2j * math.pi * freq
+    assert columns["i_pad"] == pytest.approx(-s * p["cin_f"] * columns["gate"], rel=1e-9)
+
+
+def garble_columns(text):
+    return "\n".join(line.rsplit(" ", 1)[0] for line in text.splitlines()) + "\n"
+
+
+def garble_text(text):
+    return text.replace(text.splitlines()[3], "no data at this point")
+
+
+def shift_frequency(text):
+    return text.replace(f"{915e6:.12e}", f"{916e6:.12e}")
+
+
+@pytest.mark.parametrize("garble, words", [
+    (garble_columns, r"ports_tank: expected 18 columns"),
+    (garble_text, r"cannot read .*ports_tank"),
+    (shift_frequency, r"ports_tank is on other frequencies"),
+])
+def test_garbled_port_file_fails(tmp_path, garble, words):
+    p, _ = case("core")
+    write_port_runs(p, tmp_path)
+    tank = tmp_path / "ports_tank"
+    tank.write_text(garble(tank.read_text()))
+    with pytest.raises(ParameterError, match=words):
+        port_parameters(tmp_path)
+
+
+def test_missing_port_file_fails(tmp_path):
+    p, _ = case("core")
+    write_port_runs(p, tmp_path)
+    (tmp_path / "ports_out").unlink()
+    with pytest.raises(ParameterError, match=r"cannot read .*ports_out"):
+        port_parameters(tmp_path)
+
+
+# transistor noise
+
+@pytest.mark.parametrize("delta1", [0.0, 1.0])
+def test_transistor_noise_gives_back_gamma_and_delta(delta1):
+    p, temp_k = case("core")
+    assert (p["gamma1"], p["gamma2"]) == (1.5, 0.9)
+    truth = {**p, "delta1": delta1}
+    measured = [(ohm, responses(truth, temp_k, SPOT, 1 / ohm)["powers"]) for ohm in (25.0, 100.0)]
+
+    start = {**p, "gamma1": 1.0, "delta1": 0.3, "gamma2": 1.0}
+    found = transistor_noise(start, temp_k, measured)
+    assert found["gamma1"] == pytest.approx(1.5, rel=0.02)
+    assert found["gamma2"] == pytest.approx(0.9, rel=0.02)
+    assert found["delta1"] == pytest.approx(delta1, rel=0.02, abs=0.01)
+
+
+def test_transistor_noise_needs_two_source_resistances():
+    p, temp_k = case("core")
+    measured = [(50.0, responses(p, temp_k, SPOT, 1 / 50)["powers"])]
+    with pytest.raises(ParameterError, match="two source resistances"):
+        transistor_noise(p, temp_k, measured)
+
+
+# netlist values
+
+@pytest.mark.parametrize("text, value", [
+    ("150f", 150e-15),
+    ("39.5n", 39.5e-9),
+    ("2k", 2e3),
+    ("1meg", 1e6),
+    ("1MEG", 1e6),
+    ("4.6", 4.6),
+    ("10uA", 10e-6),
+    ("-3.3e-2m", -33e-6),
+    pytest.param("3t", 3e12, marks=pytest.mark.xfail(
+        strict=True, reason="spice_number has no t (tera) suffix and reads 3t as 3")),
+    pytest.param("10mil", 254e-6, marks=pytest.mark.xfail(
+        strict=True, reason="spice_number has no mil suffix and reads 10mil as 10m")),
+])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "abc",
+    "",
+    "k2",
+    "1 k",
+    pytest.param("1.2.3", marks=pytest.mark.xfail(
+        strict=True, reason="spice_number lets float() raise ValueError on 1.2.3 instead of ParameterError")),
+])
+def test_bad_spice_number_fails(text):
+    with pytest.raises(ParameterError, match="not a SPICE number"):
+        spice_number(text)
+
+
+LNA = """* amplifier
+cpad pad_in vss 120f
+xls src vss vss spiral l=4n q=8 cshunt=700f
+xld tank vdd vss spiral l=20n q=5 cshunt=1p
+"""
+
+BOARD = """* board
+rport emf rf_in 50
+.subckt board_lg rf_in pad_in l=30n
+rlg lg_mid pad_in {6.2832*900meg*l/35}
+.ends
+cmix out vss 300f
+rmix out vss 1.5k
+"""
+
+
+def write_netlists(root, lna=LNA, board=BOARD):
+    (root / "circuits").mkdir()
+    (root / "benches").mkdir()
+    (root / "circuits" / "lna.sp").write_text(lna)
+    (root / "benches" / "board.sp").write_text(board)
+
+
+def test_stated_values_come_from_the_netlists(tmp_path):
+    write_netlists(tmp_path)
+    found = stated(tmp_path)
+    expected = {
+        "cpad_f": 120e-15, "ls_h": 4e-9, "ls_q": 8, "ls_shunt_f": 700e-15, "ld_h": 20e-9, "ld_q": 5,
+        "ld_shunt_f": 1e-12, "rs_ohm": 50, "lg_h": 30e-9, "q_hz": 900e6, "lg_q": 35, "mixer_f": 300e-15,
+        "mixer_ohm": 1500,
+    }
+    assert found.keys() == expected.keys()
+    for name, value in expected.items():
+        assert found[name][0] == pytest.approx(value, rel=1e-12), name
+    assert found["ld_q"][1] == "stated in circuits/lna.sp (xld)"
+
+
+def test_stated_value_without_its_line_fails(tmp_path):
+    write_netlists(tmp_path, board=BOARD.replace("rmix", "* rmix"))
+    with pytest.raises(ParameterError, match=r"board\.sp: no line matches .*rmix"):
+        stated(tmp_path)
