@@ -42,7 +42,7 @@ p1db: layout
 
 CROSSINGS = ff_low_supply_hot ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot \
   tt_shunt_high tt_shunt_low ff_cold_shunt_high ff_cold_shunt_low ss_hot_shunt_high ss_hot_shunt_low
-CROSSING_BENCHES = sparam noise enable powerdown function
+CROSSING_BENCHES = sparam noise enable powerdown function model
 
 # signoff sim exits 1 on a missed row as well as on a crash, so the loop's status is dropped.
 # the table's generator fails the target for a run that printed no figures

@@ -90,7 +90,8 @@ def port_parameters(folder):
     cpad = ((pad["i_pad"] - s * cin * (1 - pad["gate"])) / s).real
 
     # gate node with pad driven and with src driven: ygate, ctot and cgd
-    ygate, ctot, cgd = (np.empty(len(freq), dtype=complex) for _ in range(3))
+    ygate = np.empty(len(freq), dtype=complex)
+    ctot, cgd = np.empty(len(freq)), np.empty(len(freq))
     for k in range(len(freq)):
         rows = []
         for run, vs in ((pad, 0.0), (src, 1.0)):

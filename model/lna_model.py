@@ -206,7 +206,8 @@ def responses(p, temp_k, freq, source_admittance=None, load="mixer"):
     powers = {}
     for group, vectors, density in noise:
         transfer = np.array([impedance[out] @ vector for vector in vectors])
-        power = 4 * BOLTZMANN * temp_k * (transfer.conj() @ density @ transfer).real
+        # density holds E[i_k i_l*], so the power is t^T D t*
+        power = 4 * BOLTZMANN * temp_k * (transfer @ density @ transfer.conj()).real
         powers[group] = powers.get(group, 0.0) + power
     source = powers.pop("source")
     factor = 1 + sum(powers.values()) / source * temp_k / T0
@@ -227,8 +228,13 @@ def noise_parameters(p, temp_k, freq, load="mixer"):
         right.append(factor * ys.real)
     a, rn, b, d = np.linalg.solve(np.array(rows), np.array(right))
     b_opt = -b / (2 * rn)
-    g_opt = math.sqrt(max(d / rn - b_opt**2, 0.0))
+    g_squared = d / rn - b_opt**2
+    if rn <= 0 or g_squared < 0:
+        raise ValueError(f"the noise factor at {freq:g} Hz does not fit noise parameters (rn {rn:.4g} ohm)")
+    g_opt = math.sqrt(g_squared)
     f_min = a + 2 * rn * g_opt
+    if f_min < 1 - 1e-9:
+        raise ValueError(f"the noise parameters at {freq:g} Hz give fmin {f_min:.6f}, below 1")
     y_opt = g_opt + 1j * b_opt
     gamma_opt = (1 / Z0 - y_opt) / (1 / Z0 + y_opt)
     return {"fmin": f_min, "rn": rn, "yopt": y_opt, "gamma_opt": gamma_opt}

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
-from extract import port_parameters, read_port, spice_number, stated, transistor_noise  # noqa: E402
+from extract import application, port_parameters, read_port, transistor_noise  # noqa: E402
 from lna_model import (  # noqa: E402
     SPOT, Nodal, ParameterError, friis, load_parameters, noise_parameters, responses, two_port, write_touchstone,
 )
@@ -188,10 +188,6 @@ def test_m1_alone_has_the_long_channel_fmin():
     assert found["fmin"] == pytest.approx(fmin, rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "lna_model puts the m1 cross term in as E[ig id*] = -0.395j sqrt(ig^2 id^2), the conjugate of van der "
-    "Ziel's +0.395j for gate noise drawn from the gate and drain noise from drain to source, so m1 alone "
-    "gives Bopt = -1.25 w Ctot instead of -0.75 w Ctot"))
 def test_m1_alone_has_the_long_channel_bopt():
     p, found, susceptance, ratio = intrinsic_noise()
 
@@ -352,77 +348,40 @@ def test_transistor_noise_needs_two_source_resistances():
         transistor_noise(p, temp_k, measured)
 
 
-# netlist values
+# application elements from the ports testbench's log
 
-@pytest.mark.parametrize("text, value", [
-    ("150f", 150e-15),
-    ("39.5n", 39.5e-9),
-    ("2k", 2e3),
-    ("1meg", 1e6),
-    ("1MEG", 1e6),
-    ("4.6", 4.6),
-    ("10uA", 10e-6),
-    ("-3.3e-2m", -33e-6),
-    pytest.param("3t", 3e12, marks=pytest.mark.xfail(
-        strict=True, reason="spice_number has no t (tera) suffix and reads 3t as 3")),
-    pytest.param("10mil", 254e-6, marks=pytest.mark.xfail(
-        strict=True, reason="spice_number has no mil suffix and reads 10mil as 10m")),
-])
-def test_spice_number(text, value):
-    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+APPLIED = {
+    "lg_h": 40e-9, "lg_loss_ohm": 5.0, "rs_ohm": 50.0, "cpad_f": 120e-15, "ls_h": 4e-9, "ls_loss_ohm": 2.0,
+    "ls_shunt_f": 700e-15, "ld_h": 20e-9, "ld_loss_ohm": 25.0, "ld_shunt_f": 1e-12, "mixer_f": 300e-15,
+    "mixer_ohm": 1500.0,
+}
 
 
-@pytest.mark.parametrize("text", [
-    "abc",
-    "",
-    "k2",
-    "1 k",
-    pytest.param("1.2.3", marks=pytest.mark.xfail(
-        strict=True, reason="spice_number lets float() raise ValueError on 1.2.3 instead of ParameterError")),
-])
-def test_bad_spice_number_fails(text):
-    with pytest.raises(ParameterError, match="not a SPICE number"):
-        spice_number(text)
+def printed_log(values, skip=None):
+    lines = ["Circuit: * model ports", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    lines += [f"{name} = {value:.12e}" for name, value in values.items() if name != skip]
+    return "\n".join(lines) + "\n"
 
 
-LNA = """* amplifier
-cpad pad_in vss 120f
-xls src vss vss spiral l=4n q=8 cshunt=700f
-xld tank vdd vss spiral l=20n q=5 cshunt=1p
-"""
+def test_application_elements_come_from_the_log():
+    found = application(printed_log(APPLIED))
+    for name in ("lg_h", "rs_ohm", "cpad_f", "ls_h", "ls_shunt_f", "ld_h", "ld_shunt_f", "mixer_f", "mixer_ohm"):
+        assert found[name][0] == pytest.approx(APPLIED[name], rel=1e-12), name
 
-BOARD = """* board
-rport emf rf_in 50
-.subckt board_lg rf_in pad_in l=30n
-rlg lg_mid pad_in {6.2832*900meg*l/35}
-.ends
-cmix out vss 300f
-rmix out vss 1.5k
-"""
+    # q at 915 MHz from the series resistance, worked by hand
+    assert found["lg_q"][0] == pytest.approx(45.99292, rel=1e-5)
+    assert found["ls_q"][0] == pytest.approx(11.49823, rel=1e-5)
+    assert found["ld_q"][0] == pytest.approx(4.599292, rel=1e-5)
+    assert found["q_hz"][0] == 915e6
 
 
-def write_netlists(root, lna=LNA, board=BOARD):
-    (root / "circuits").mkdir()
-    (root / "benches").mkdir()
-    (root / "circuits" / "lna.sp").write_text(lna)
-    (root / "benches" / "board.sp").write_text(board)
+def test_application_element_missing_from_the_log_fails():
+    with pytest.raises(ParameterError, match="printed no ld_loss_ohm"):
+        application(printed_log(APPLIED, skip="ld_loss_ohm"))
 
 
-def test_stated_values_come_from_the_netlists(tmp_path):
-    write_netlists(tmp_path)
-    found = stated(tmp_path)
-    expected = {
-        "cpad_f": 120e-15, "ls_h": 4e-9, "ls_q": 8, "ls_shunt_f": 700e-15, "ld_h": 20e-9, "ld_q": 5,
-        "ld_shunt_f": 1e-12, "rs_ohm": 50, "lg_h": 30e-9, "q_hz": 900e6, "lg_q": 35, "mixer_f": 300e-15,
-        "mixer_ohm": 1500,
-    }
-    assert found.keys() == expected.keys()
-    for name, value in expected.items():
-        assert found[name][0] == pytest.approx(value, rel=1e-12), name
-    assert found["ld_q"][1] == "stated in circuits/lna.sp (xld)"
-
-
-def test_stated_value_without_its_line_fails(tmp_path):
-    write_netlists(tmp_path, board=BOARD.replace("rmix", "* rmix"))
-    with pytest.raises(ParameterError, match=r"board\.sp: no line matches .*rmix"):
-        stated(tmp_path)
+@pytest.mark.parametrize("value", ["nan", "-5.0e+00", "0.0e+00"])
+def test_application_element_that_is_not_positive_fails(value):
+    log = printed_log(APPLIED).replace(f"mixer_ohm = {APPLIED['mixer_ohm']:.12e}", f"mixer_ohm = {value}")
+    with pytest.raises(ParameterError, match="printed mixer_ohm"):
+        application(log)
