@@ -59,7 +59,7 @@ crossings: layout
 
 plots: layout
 	rm -rf build/plots
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do for bench in sparam noise enable; do \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do for bench in sparam noise enable model; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 > /dev/null || exit 1; \
 	  mkdir -p build/plots/$$bench; \
 	  cp -r build/signoff/lna.sim.$$bench/spec/$$bench/$$corner build/plots/$$bench/$$corner || exit 1; \

@@ -117,3 +117,23 @@ Noise testbench silently wrong on the schematic
 -----------------------------------------------
 
 The Rfeed test current is placed on vg by its extracted name (xbias_vg). Run with ``--schematic``, where vg is xbias.vg, the current source made a floating node of its own, and the testbench still printed a noise figure with a Rfeed of 105 kohm read across the wrong nodes. The testbench now checks after the operating point that this node sits within 50 mV of the gate, as vg must since Rfeed carries no DC, and stops with an error otherwise.
+
+Model ports held at the wrong dc levels
+---------------------------------------
+
+The first ports testbench held src at 0 V and the tank at VDD. In the amplifier, the 0.43 mA of the core drops 2.1 mV across the 4.9 ohm of Ls and 9.7 mV across the 23 ohm of Ld, and 2.1 mV less of Vgs lowers M1's gm by 4% at a gm/ID of 19. The admittances composed with the spirals and the board then gave 25.22 dB of gain against 25.07 dB in the sparam testbench at tt. The testbench now solves the applied amplifier first and holds each port at that amplifier's DC level, and the same composition gives 25.07 dB.
+
+M1's gm and drain conductance mixed up
+--------------------------------------
+
+gm and the drain admittance of M1 were first solved from the src current with the pad driven and with src driven. In both runs x moves nearly in step with the gate (x/gate is -0.9 with the pad driven), so the two columns were close to parallel and the solve put 2.8 mS into the drain conductance. With the tank driven the cascode's output conductance then came out at 190 uS, against 8 uS in the simulation. The pair now comes from the pad run and the tank run, where x moves alone, and gives gm 8.2 mS with 0.16 mS of drain conductance at tt. The src run then also needs M1's body transconductance (2 mS), which the first form lacked.
+
+Spiral values read from the netlist text
+----------------------------------------
+
+The model first took Ls and Ld from the lines of circuits/lna.sp. At the crossings that scale the spirals' shunt capacitance, the simulation used the scaled values while the model kept the estimate, and the model's noise figure missed by 0.58 dB (tt_shunt_high). The ports testbench now prints every board, pad and spiral element as simulated, and the miss there is 0.04 dB.
+
+Gate noise correlation applied as its conjugate
+-----------------------------------------------
+
+The model summed correlated noise as t^H D t with D holding E[i_g i_d*], which applies the conjugate of the correlation and moves Bopt of an intrinsic M1 to -1.25 w Ctot instead of -0.75 w Ctot. A test of the long-channel noise parameters found it. The sum is now t^T D t*. The kit's noise model has no induced gate noise and delta fits near zero, so the model's figures did not change.

@@ -87,7 +87,10 @@ def port_parameters(folder):
 
     # dc block: with src driven and pad held, the pad's current comes only through cin
     cin = (src["i_pad"] / (-s * src["gate"])).real
-    cpad = ((pad["i_pad"] - s * cin * (1 - pad["gate"])) / s).real
+
+    # wiring from out to the pad, which the gain's feedback feels
+    cpad_out = (-out["i_pad"] / s).real
+    cpad = ((pad["i_pad"] - s * cin * (1 - pad["gate"])) / s).real - cpad_out
 
     # gate node with pad driven and with src driven: ygate, ctot and cgd
     ygate = np.empty(len(freq), dtype=complex)
@@ -104,8 +107,12 @@ def port_parameters(folder):
         solution = np.linalg.solve(real, np.concatenate([np.real(through_cin), np.imag(through_cin)]))
         ygate[k], ctot[k], cgd[k] = solution[0] + 1j * solution[1], solution[2], solution[3]
 
-    # m2 as seen from x, with the tank held: all of the current into x comes from the tank
-    gm2 = -pad["i_tank"] / pad["x"]
+    # wiring from the tank to the gate, from the gate node with the tank driven
+    cgate_tank = ((-s * cin * tank["gate"] - ygate * tank["gate"] - s * ctot * tank["gate"]
+                   - s * cgd * (tank["gate"] - tank["x"])) / (s * (tank["gate"] - 1))).real
+
+    # m2 as seen from x, with the tank held: the tank's current comes through m2 and that wiring
+    gm2 = -(pad["i_tank"] + s * cgate_tank * pad["gate"]) / pad["x"]
 
     # m1's gm and drain admittance from the src current with the pad driven and the tank driven
     gm, yo1 = (np.empty(len(freq), dtype=complex) for _ in range(2))
@@ -127,8 +134,8 @@ def port_parameters(folder):
     gds2 = (yx * tank["x"] + s * cgd * (tank["x"] - tank["gate"]) + m1_current(tank, 0.0)
             + gm2 * tank["x"])
     cout = (-out["i_tank"] / s).real
-    ytank = tank["i_tank"] - s * cout + gm2 * tank["x"] - gds2
-    yout = out["i_out"] - s * cout
+    ytank = tank["i_tank"] - s * cout - s * cgate_tank * (1 - tank["gate"]) + gm2 * tank["x"] - gds2
+    yout = out["i_out"] - s * (cout + cpad_out)
 
     at = int(np.argmin(abs(freq - SPOT)))
     if abs(freq[at] - SPOT) > 1e3:
@@ -150,7 +157,9 @@ def port_parameters(folder):
     ports = "ports testbench"
     values = {
         "cin_f": (cin[at], f"{ports}, src driven: pad current over the gate's voltage"),
-        "cpad_core_f": (cpad[at], f"{ports}, pad driven: pad current less cin's"),
+        "cpad_core_f": (cpad[at], f"{ports}, pad driven: pad current less cin's and the wiring's"),
+        "cgate_tank_f": (cgate_tank[at], f"{ports}, gate node with the tank driven"),
+        "cpad_out_f": (cpad_out[at], f"{ports}, out driven: pad current"),
         "cgate_f": (ygate[at].imag / w, f"{ports}, gate node with pad and src driven in turn"),
         "ggate_s": (ygate[at].real, f"{ports}, gate node with pad and src driven in turn"),
         "ctot_f": (ctot[at], f"{ports}, gate node with pad and src driven in turn"),
@@ -160,6 +169,7 @@ def port_parameters(folder):
         "go1_s": (yo1[at].real, f"{ports}, src current with pad and tank driven in turn"),
         "cds1_f": (yo1[at].imag / w, f"{ports}, src current with pad and tank driven in turn"),
         "gmb_s": (gmb[at].real, f"{ports}, x node with src driven"),
+        "cmb_f": (-gmb[at].imag / w, f"{ports}, x node with src driven"),
         "csrc_f": (csrc, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
         "rdamp_ohm": (rdamp, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
         "cdamp_f": (cdamp, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
@@ -168,11 +178,11 @@ def port_parameters(folder):
         "gm2_s": (gm2[at].real, f"{ports}, tank current over x's voltage with pad driven"),
         "gds2_s": (gds2[at].real, f"{ports}, x node with tank driven"),
         "cds2_f": (gds2[at].imag / w, f"{ports}, x node with tank driven"),
-        "ctank_f": (ytank[at].imag / w, f"{ports}, tank driven: tank current less cout's and m2's"),
-        "gtank_s": (ytank[at].real, f"{ports}, tank driven: tank current less cout's and m2's"),
+        "ctank_f": (ytank[at].imag / w, f"{ports}, tank driven: tank current less m2's and the couplings'"),
+        "gtank_s": (ytank[at].real, f"{ports}, tank driven: tank current less m2's and the couplings'"),
         "cout_f": (cout[at], f"{ports}, out driven: tank current"),
-        "cout_bottom_f": (yout[at].imag / w, f"{ports}, out driven: out current less cout's"),
-        "gout_s": (max(yout[at].real, 0.0), f"{ports}, out driven: out current less cout's"),
+        "cout_bottom_f": (yout[at].imag / w, f"{ports}, out driven: out current less the couplings'"),
+        "gout_s": (max(yout[at].real, 0.0), f"{ports}, out driven: out current less the couplings'"),
     }
     return {name: (float(value), run) for name, (value, run) in values.items()}
 

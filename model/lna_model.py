@@ -21,8 +21,8 @@ PARAMETERS = {
     "rs_ohm", "lg_h", "lg_q", "cpad_f", "ls_h", "ls_q", "ls_shunt_f", "ld_h", "ld_q", "ld_shunt_f",
     "mixer_f", "mixer_ohm", "q_hz",
     # input network and m1, from the core's port admittances
-    "cin_f", "cpad_core_f", "cgate_f", "ggate_s", "ctot_f", "cgd_f",
-    "gm_s", "gm_delay_s", "gmb_s", "go1_s", "cds1_f", "csrc_f", "rdamp_ohm", "cdamp_f",
+    "cin_f", "cpad_core_f", "cpad_out_f", "cgate_tank_f", "cgate_f", "ggate_s", "ctot_f", "cgd_f",
+    "gm_s", "gm_delay_s", "gmb_s", "cmb_f", "go1_s", "cds1_f", "csrc_f", "rdamp_ohm", "cdamp_f",
     # x node and m2
     "cx_f", "gx_s", "gm2_s", "gds2_s", "cds2_f",
     # tank and output
@@ -147,10 +147,10 @@ def amplifier(p, freq, source_admittance, load="mixer"):
     net.admittance("gate", "src", s * p["ctot_f"])
     net.admittance("gate", "x", s * p["cgd_f"])
 
-    # m1: gm lags by its delay, the bulk is at ground
+    # m1: gm lags by its delay, and the bulk at ground adds gmb with its transcapacitance
     gm = p["gm_s"] * np.exp(-s * p["gm_delay_s"])
     net.transconductance("x", "src", "gate", "src", gm)
-    net.transconductance("x", "src", "0", "src", p["gmb_s"])
+    net.transconductance("x", "src", "0", "src", p["gmb_s"] - s * p["cmb_f"])
     net.admittance("x", "src", p["go1_s"] + s * p["cds1_f"])
 
     # drain noise 4kT gamma gm and induced gate noise 4kT delta w^2 ctot^2 / (5 gm)
@@ -182,6 +182,10 @@ def amplifier(p, freq, source_admittance, load="mixer"):
     resistor("ld_mid", "0", spiral_loss(p, p["ld_h"], p["ld_q"]), "load")
     net.admittance("tank", "out", s * p["cout_f"])
     net.admittance("out", "0", p["gout_s"] + s * p["cout_bottom_f"])
+
+    # wiring from the output side back to the input
+    net.admittance("gate", "tank", s * p["cgate_tank_f"])
+    net.admittance("pad", "out", s * p["cpad_out_f"])
 
     if load != "open":
         net.admittance("out", "0", s * p["mixer_f"])

@@ -94,7 +94,7 @@ def test_friis_needs_a_stage():
 
 def test_case_loads():
     p, temp_k = case("lossless")
-    assert len(p) == 41
+    assert len(p) == 44
     assert temp_k == pytest.approx(300.15)
     assert p["ctot_f"] == 400e-15
 
@@ -231,7 +231,7 @@ def core_matrix(p, freq):
 
     # m1 and the src node
     net.transconductance("x", "src", "gate", "src", p["gm_s"] * np.exp(-s * p["gm_delay_s"]))
-    net.transconductance("x", "src", "0", "src", p["gmb_s"])
+    net.transconductance("x", "src", "0", "src", p["gmb_s"] - s * p["cmb_f"])
     net.admittance("x", "src", p["go1_s"] + s * p["cds1_f"])
     net.admittance("src", "0", s * p["csrc_f"])
     net.admittance("src", "damp", 1 / p["rdamp_ohm"])
@@ -244,6 +244,10 @@ def core_matrix(p, freq):
     net.admittance("tank", "0", p["gtank_s"] + s * p["ctank_f"])
     net.admittance("tank", "out", s * p["cout_f"])
     net.admittance("out", "0", p["gout_s"] + s * p["cout_bottom_f"])
+
+    # wiring back to the input
+    net.admittance("gate", "tank", s * p["cgate_tank_f"])
+    net.admittance("pad", "out", s * p["cpad_out_f"])
     return net
 
 
@@ -272,7 +276,7 @@ def test_port_runs_give_back_the_core(tmp_path):
     write_port_runs(p, tmp_path)
     found = port_parameters(tmp_path)
 
-    assert found.keys() == {"cin_f", "cpad_core_f", "cgate_f", "ggate_s", "ctot_f", "cgd_f", "gm_s", "gm_delay_s",
+    assert found.keys() == {"cin_f", "cpad_core_f", "cpad_out_f", "cgate_tank_f", "cmb_f", "cgate_f", "ggate_s", "ctot_f", "cgd_f", "gm_s", "gm_delay_s",
                             "gmb_s", "go1_s", "cds1_f", "csrc_f", "rdamp_ohm", "cdamp_f", "cx_f", "gx_s", "gm2_s",
                             "gds2_s", "cds2_f", "ctank_f", "gtank_s", "cout_f", "cout_bottom_f", "gout_s"}
     for name, (value, run) in found.items():
