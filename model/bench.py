@@ -104,7 +104,7 @@ def main():
         measured.append((float(ohm), powers))
     values = {name: value for name, (value, _) in entries.items()}
     fit = transistor_noise(values, temp_c + 273.15, measured)
-    run = "noise at 915 MHz from 25 and 100 ohm sources, m1 and m2 groups"
+    run = "model noise testbench, .noise at 915 MHz from 25 and 100 ohm sources, m1 and m2 groups"
     for name in ("gamma1", "delta1", "gamma2"):
         entries[name] = (fit[name], run)
 
