@@ -58,9 +58,9 @@ The plan was read against the specification with concrete cases worked through i
    * - DR-8
      - medium
      - Once the core is drawn, a Cex fault planted only in lna_input.sp would break LVS and move no row.
-     - The Cex fault (fault_cex_tenth) is planted in lna_input.sp and in the layout script alike, with make layout as its build, so LVS still matches.
-     - signoff run signoff/lna.toml --only faults, aimed at the s11 row.
-     - Missed. With Cex at a tenth, S11 still holds at every corner (-14.4 dB at tt, -13.5 dB at ff_hot), since Cex is 9% of Ctot at the noise optimum. The fault stays listed in signoff/pending. The model's Ctot is to catch it.
+     - The Cex fault is planted in lna_input.sp and in the layout script alike, with make layout as its build, so LVS still matches. It has two entries: fault_cex_tenth aimed at the s11 row and fault_cex_tenth_ctot aimed at the project's ctot row, which holds the model's Ctot from 385 to 450 fF.
+     - signoff run signoff/lna.toml --only faults. The model testbench (signoff sim signoff/lna.toml model) on a copy with the patch applied, at the five corners.
+     - The model's ctot_ff moves from 405.6 to 363.7 fF at tt (-10%, against the quarter that a larger Cex would give), and from 391.7 to 355.2 fF at ff_hot. fault_cex_tenth_ctot fails the ctot row, so it is caught. fault_cex_tenth is missed, because S11 still holds at every corner (-14.4 dB at tt, -13.5 dB at ff_hot, the model giving -14.5 and -13.5 dB), since Cex is 9% of Ctot at the noise optimum. It stays listed in signoff/pending with its three Cex sizes.
    * - DR-9
      - high
      - The tank fed out with no series capacitor. A mixer input returned to ground through its 2 kohm would draw about 0.88 mA through Ld, taking supply power to about 2.4 mW and power-down current to about 970 uA, while the planned testbench, with the 2 kohm to VDD, hid it.
@@ -112,9 +112,9 @@ The plan was read against the specification with concrete cases worked through i
    * - DR-17
      - high
      - Planted circuit faults would crash instead of failing a row, because a testbench rerun under a fault whose build redraws the layout may probe only nets labelled in the top cell.
-     - The testbenches that a fault reruns (sparam, powerdown, enable) read only ports and the labelled gate and vcas. The one-shot's timing moved to its own testbench, which no row reads.
+     - The testbenches that a fault reruns (sparam, powerdown, enable, model) read only ports and the nets labelled in the top cell (gate, vcas, x, xbias_vg). The one-shot's timing moved to its own testbench, which no row reads.
      - signoff run --only faults on both configurations.
-     - No fault crashes. fault_bias_slip (boost switch on enbuf) fails powerdown at every corner, 52 to 90 uA. fault_replica_gate fails lvs. fault_cex_tenth is missed (DR-8).
+     - No fault crashes. fault_bias_slip (boost switch on enbuf) fails powerdown at every corner, 52 to 90 uA. fault_replica_gate fails lvs. fault_cex_tenth_ctot fails the ctot row, and fault_cex_tenth is missed (DR-8).
    * - DR-18
      - medium
      - Dummies tied to VSS beside an x, tank or src strip would be real nfets in LVS, since only shorted dummies are dropped.
@@ -124,15 +124,15 @@ The plan was read against the specification with concrete cases worked through i
    * - DR-19
      - high
      - The model cannot reach 0.5 dB from gm, Ctot and one γ, since it has no term for M2 or Rfeed and the kit puts much of M1's channel noise at the source side.
-     - To be driven from port-level runs of the extracted core.
-     - model_nf row at every corner, and ctot_ff with and without the Cex fault.
-     - Not built yet. It comes with the model, and the model and its row stay in signoff/pending.
+     - The model (model/) solves the whole amplifier as a nodal network. Its core elements come from the extracted core with one port driven at a time and every port held at the applied amplifier's DC level, and M1's and M2's noise from .noise runs of the same netlist from 25 and 100 ohm sources. Each parameter names its run. The kit's nfet_01v8 turns out to carry its channel noise between drain and source, with no induced gate noise, and γ1 fits at 1.65 to 1.85 of gm.
+     - model_nf row (model testbench) at every corner, against the noise testbench's measurement of the same netlist at 50 ohm, which the fit never saw. make crossings.
+     - Met. 0.010 dB at tt, worst 0.015 dB at ff_hot, and at most 0.05 dB at the crossings. ctot_ff is 405.6 fF at tt and 363.7 fF with the Cex fault (DR-8).
    * - DR-20
      - low
      - Large inputs overstress M2. Near the 1 dB compression point the tank swings about 1.7 V around VDD.
-     - The datasheet is to state the largest input at which M2's drain-source voltage stays within 1.95 V.
-     - the p1db testbench printing M2's peak drain-source voltage at each step.
-     - Not built yet. It comes with the datasheet, which stays in signoff/pending.
+     - The p1db testbench prints M2's peak drain-source voltage at each 2 dB step and the largest input at which it stays within 1.95 V, and the datasheet states it.
+     - p1db testbench at tt (signoff run signoff/lna.toml, and signoff sim with --schematic).
+     - M2's peak drain-source voltage passes 1.95 V at -18.8 dBm (extracted, -19.0 dBm schematic) and reaches 3.13 V at -2 dBm, while the gain compresses by 1 dB at -7.1 dBm. The datasheet gives -18.8 dBm as the largest input.
    * - DR-21
      - low
      - The sparam testbench printed frequency[vecmin(k)], but vecmin returns the smallest value, not its index, so k_min_mhz was wrong.

@@ -43,9 +43,10 @@ Every figure below is from the extracted core unless it is marked schematic. The
 | DC current into the mixer's 2 kohm | 0.1 uA max | 2.6e-8 uA | 3.5e-8 uA | ss_hot | enable |
 | noise figure at typical (stretch) | 2.5 dB max | 2.33 dB | | tt only | noise |
 | input 1 dB compression (stretch) | -28 dBm min | -7.1 dBm | | tt only | p1db |
-| model noise figure against .noise | 0.5 dB max | not built | | | model |
+| model noise figure against .noise, 915 MHz | 0.5 dB max | 0.010 dB | 0.015 dB | ff_hot | model |
+| gate-source capacitance read by the model | 385 to 450 fF | 406 fF | 392 fF | ff_hot | model |
 
-The peak supply current row is the project's own, since a capless supply regulator must absorb the start-up surge. The model row stays open in signoff/pending until the noise model is built.
+The peak supply current row is the project's own, since a capless supply regulator must absorb the start-up surge, and so is the ctot row, which holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the noise model, a receiver budget and the area.
 
 ### From schematic to extracted
 
@@ -78,11 +79,16 @@ Shares of the added noise at 915 MHz from the noise testbench, grouped by the ne
 | Rfeed | 1.3% | 1.0% |
 | rest of the bias | 0.15% | 0.13% |
 
+### Noise model
+
+The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.010 dB at tt and 0.015 dB at worst (ff_hot), and at tt the model's share of each contributor in the added noise lies within 0.1 point of the testbench's (the model leaves out the rest of the bias, 0.15%). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.04 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
+
 ![Gain and S11 over the corners](doc/img/gain_s11.png)
 ![Noise figure over the corners](doc/img/noise_figure.png)
 ![Start-up over the corners](doc/img/startup.png)
+![Compression and M2's stress at tt](doc/img/compression.png)
 
-The curves come from `make plots` on the extracted core.
+The curves come from `make plots` on the extracted core, and the noise figure's dashed curves are the model's.
 
 ## Layout
 
@@ -112,11 +118,11 @@ On a fresh machine with ngspice, the SKY130 PDK under `$PDK_ROOT` and signoff on
 | `make` | installs the pinned Python packages, draws the core and runs the whole circuit in transient at typical (function testbench) |
 | `make test` | installs the packages, runs the pytest tests, draws the core, then runs `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml` whole |
 
-Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of nfet_01v8 that the devices were sized from, `make spirals` the spiral table in sizing/spirals.txt, `make p1db` runs the compression testbench, `make plots` remakes the curves above and `make layout-image` the layout picture. `make crossings` runs the sparam, noise, enable, powerdown and function testbenches on the extracted core once at the process, supply, temperature and passive crossings that the locked corners leave out, and with both spirals' shunt capacitance at 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot, then writes its table to doc/crossings.rst.
+Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of nfet_01v8 that the devices were sized from, `make spirals` the spiral table in sizing/spirals.txt, `make p1db` runs the compression testbench (which also prints M2's peak drain-source voltage at each step), `make model` and `make friis` run the noise model as above, `make plots` remakes the curves above and `make layout-image` the layout picture. `make crossings` runs the sparam, noise, enable, powerdown, function and model testbenches on the extracted core once at the process, supply, temperature and passive crossings that the locked corners leave out, and with both spirals' shunt capacitance at 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot, then writes its table to doc/crossings.rst.
 
 ## Sign-off
 
-signoff is a required tool, and its last line decides: only SIGNOFF PASS is signed off. signoff/lna_core.toml (kind analog) signs off the drawn core: DRC in Magic and KLayout, LVS in Magic and netgen, extraction, the powerdown row on the core alone and the replica gate fault. It prints SIGNOFF PASS. signoff/lna.toml (kind models) runs every testbench of the whole amplifier on the extracted core and the two circuit faults. It prints SIGNOFF OPEN while any row, part or fault is listed in signoff/pending. On that list today are the model row, the noise model, the datasheet and the Cex fault, which no row catches (see doc/failures.rst).
+signoff is a required tool, and its last line decides: only SIGNOFF PASS is signed off. signoff/lna_core.toml (kind analog) signs off the drawn core: DRC in Magic and KLayout, LVS in Magic and netgen, extraction, the powerdown row on the core alone and the replica gate fault. It prints SIGNOFF PASS. signoff/lna.toml (kind models) runs every testbench of the whole amplifier on the extracted core and the two circuit faults. It prints SIGNOFF OPEN while any row, part or fault is listed in signoff/pending. On that list today is the Cex fault's entry aimed at the s11 row, which that row does not catch after three Cex sizes (see doc/failures.rst). The same patch fails the ctot row (fault_cex_tenth_ctot).
 
 ## Layout of the tree
 
@@ -125,9 +131,10 @@ signoff is a required tool, and its last line decides: only SIGNOFF PASS is sign
 | circuits | one SPICE subcircuit a block: lna_input, lna_cascode, lna_load, lna_bias, lna_core, lna, spiral |
 | benches | ngspice testbenches and the board fixture |
 | layout | the gdstk script of lna_core and its KLayout renderer |
-| measure | the noise-figure measurement that the noise testbench calls |
+| measure | the noise-figure measurement that the noise testbench calls, and its call with the noise testbench's groups |
+| model | the noise model, its extraction from the port runs, the model testbench and the Friis budget |
 | sizing | the gm/ID sweep and look-up, and the spiral calculation |
 | signoff | the two sign-off configurations, the locked limits and the pending list |
 | sweeps | the crossings configuration for `make crossings`, the scaled spiral model and the generator of doc/crossings.rst |
-| tests | pytest tests of the noise-figure measurement (inputs in tests/cases) and of the crossings table generator, and the planted faults in tests/faults |
-| doc | design review table, failure notes, the crossings table, the plot script and its curves |
+| tests | pytest tests of the noise-figure measurement, the noise model and the crossings table generator (inputs in tests/cases), and the planted faults in tests/faults |
+| doc | the datasheet, the design review table, failure notes, the crossings table, the plot script and its curves |
