@@ -299,7 +299,7 @@ The model in model/ solves the amplifier as a nodal network at each frequency: t
      - 1.77, 0.0006, 1.14
      - model noise testbench, .noise at 915 MHz from 25 and 100 ohm sources, M1 and M2 groups
 
-The kit's noise model for nfet_01v8 has no induced gate noise, so δ1 fits near zero at every corner and the correlation (a textbook value) hardly matters. The model's noise figure is then compared with the noise testbench's own measurement of the same netlist at 50 ohm, which the fit never saw:
+The kit's noise model for nfet_01v8 has no induced gate noise, so δ1 fits near zero at every corner and the correlation (a textbook value) hardly matters. The rest of the bias, 0.15% of the added noise at tt, is left out. The model's noise figure is then compared with the noise testbench's own measurement of the same netlist at 50 ohm, which the fit never saw:
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +354,7 @@ The kit's noise model for nfet_01v8 has no induced gate noise, so δ1 fits near 
      - 392
      - 2.71
 
-The noise figures are at 915 MHz, and the model's S11 is its highest from 902 to 928 MHz. The extracted gain and S11 beside them are in the electrical table. The model's error stays within 0.015 dB at every corner, against the specification's 0.5 dB (model_nf row), and within 0.05 dB at the eleven crossings of ``make crossings`` (doc/crossings.rst). At 915 MHz and tt the model gives Fmin 2.21 dB, Rn 12.7 ohm and Γopt of magnitude 0.05 at the 50 ohm plane of rf_in, so the 50 ohm source is within 0.01 dB of the noise optimum. ``make model`` writes each corner's parameters, its curves and a Touchstone file (build/model/CORNER/lna_CORNER.s2p, S-parameters from rf_in to out in 50 ohm with the noise parameters, 500 to 1500 MHz) for system simulators.
+The noise figures are at 915 MHz, and the model's S11 is its highest from 902 to 928 MHz. The extracted gain and S11 beside them are in the electrical table. The model's error stays within 0.015 dB at every corner, against the specification's 0.5 dB (model_nf row), and within 0.015 dB at the eleven crossings of ``make crossings`` (doc/crossings.rst), where Ctot is 392 fF at least. At 915 MHz and tt the model gives Fmin 2.21 dB, Rn 12.7 ohm and Γopt of magnitude 0.05 at the 50 ohm plane of rf_in, so the 50 ohm source is within 0.01 dB of the noise optimum. ``make model`` writes each corner's parameters, its curves and a Touchstone file (build/model/CORNER/lna_CORNER.s2p, S-parameters from rf_in to out in 50 ohm with the noise parameters, 500 to 1500 MHz) for system simulators.
 
 Receiver budget
 ~~~~~~~~~~~~~~~

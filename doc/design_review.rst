@@ -126,7 +126,7 @@ The plan was read against the specification with concrete cases worked through i
      - The model cannot reach 0.5 dB from gm, Ctot and one γ, since it has no term for M2 or Rfeed and the kit puts much of M1's channel noise at the source side.
      - The model (model/) solves the whole amplifier as a nodal network. Its core elements come from the extracted core with one port driven at a time and every port held at the applied amplifier's DC level, and M1's and M2's noise from .noise runs of the same netlist from 25 and 100 ohm sources. Each parameter names its run. The kit's nfet_01v8 turns out to carry its channel noise between drain and source, with no induced gate noise, and γ1 fits at 1.65 to 1.85 of gm.
      - model_nf row (model testbench) at every corner, against the noise testbench's measurement of the same netlist at 50 ohm, which the fit never saw. make crossings.
-     - Met. 0.010 dB at tt, worst 0.015 dB at ff_hot, and at most 0.05 dB at the crossings. ctot_ff is 405.6 fF at tt and 363.7 fF with the Cex fault (DR-8).
+     - Met. 0.010 dB at tt, worst 0.015 dB at ff_hot, and at most 0.015 dB at the crossings (make crossings). ctot_ff is 405.6 fF at tt and 363.7 fF with the Cex fault (DR-8).
    * - DR-20
      - low
      - Large inputs overstress M2. Near the 1 dB compression point the tank swings about 1.7 V around VDD.
