@@ -72,7 +72,7 @@ Operating conditions
      - from its own supply. The pin sits at 1.01 to 1.19 V, 1.10 V at tt (extracted, enable testbench)
    * - Enable (en)
      - 0 V or vdd
-     - CMOS levels. Every testbench drives it rail to rail through 1 kohm with 1 ns edges, and levels between the rails were not simulated.
+     - CMOS levels. The transient testbenches switch it between the rails through 1 kohm with 1 ns edges, and levels between the rails were not simulated.
 
 Application circuit
 -------------------
