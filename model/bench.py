@@ -102,6 +102,11 @@ def main():
         powers = group_powers(folder / f"noise_source_{ohm}", [noise_deck, Path(netlist)],
                               "xdut.xcore=lna_core", NOISE_RULES)
         measured.append((float(ohm), powers))
+    # an alter that did not take would leave both runs alike and the fit undetermined
+    (_, first), (_, second) = measured
+    if abs(first["m1"] / second["m1"] - 1) < 1e-3:
+        raise BenchError("the noise runs from 25 and 100 ohm gave the same m1 noise, so rsource was not changed")
+
     values = {name: value for name, (value, _) in entries.items()}
     fit = transistor_noise(values, temp_c + 273.15, measured)
     run = "model noise testbench, .noise at 915 MHz from 25 and 100 ohm sources, m1 and m2 groups"
