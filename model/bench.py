@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import re
 import subprocess
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from extract import application, group_powers, port_parameters, transistor_noise  # noqa: E402
+from extract import application, group_powers, port_parameters, printed_figure, transistor_noise  # noqa: E402
 from lna_model import ParameterError, load_parameters, responses, spot, write_touchstone  # noqa: E402
 
 SOURCE_RESISTANCES = (25, 100)
@@ -62,16 +61,6 @@ def ngspice(path, folder):
     return text
 
 
-def printed(text, name, where):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-    if not match:
-        raise BenchError(f"{where} printed no {name}")
-    value = float(match[1])
-    if not math.isfinite(value):
-        raise BenchError(f"{where} printed {name} = {match[1]}")
-    return value
-
-
 def write_curves(parameters, temp_k, path):
     lines = []
     for freq in np.linspace(700e6, 1100e6, 81):
@@ -91,7 +80,7 @@ def main():
     # port runs of the core for the small-signal elements
     log = ngspice(deck("benches/model_ports.sp", folder, header, netlist), folder)
     entries = {**application(log), **port_parameters(folder)}
-    entries["rfeed_ohm"] = (printed(log, "rfeed_ohm", "model_ports.sp"),
+    entries["rfeed_ohm"] = (printed_figure(log, "rfeed_ohm", "model_ports.sp"),
                             "ports testbench, 1 A across rfeed at 10 Hz")
 
     # two source resistances for the transistors' noise
@@ -135,7 +124,7 @@ def main():
     (folder / "noise_post.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:
         raise BenchError(f"measure/noise_post.sh failed: {post.stderr.strip()}")
-    nf_sim = printed(post.stdout, "nf_915_db", "measure/noise_post.sh")
+    nf_sim = printed_figure(post.stdout, "nf_915_db", "measure/noise_post.sh")
 
     figures = {
         "nf_model_db": model["nf_db"],

@@ -15,6 +15,20 @@ APPLICATION = ["lg_h", "lg_loss_ohm", "rs_ohm", "cpad_f", "ls_h", "ls_loss_ohm",
                "ld_h", "ld_loss_ohm", "ld_shunt_f", "mixer_f", "mixer_ohm"]
 
 
+def printed_figure(text, name, where):
+    """The value that a log prints as "name = value", which must be a finite number."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise ParameterError(f"{where} printed no {name}")
+    try:
+        value = float(match[1])
+    except ValueError:
+        raise ParameterError(f"{where} printed {name} = {match[1]}") from None
+    if not math.isfinite(value):
+        raise ParameterError(f"{where} printed {name} = {match[1]}")
+    return value
+
+
 def application(log):
     """Board, pad and spiral elements as the ports testbench printed them from its simulation.
 
@@ -23,13 +37,9 @@ def application(log):
     """
     printed = {}
     for name in APPLICATION:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        if not match:
-            raise ParameterError(f"the ports testbench printed no {name}")
-        value = float(match[1])
-        if not math.isfinite(value) or value <= 0:
-            raise ParameterError(f"the ports testbench printed {name} = {match[1]}")
-        printed[name] = value
+        printed[name] = printed_figure(log, name, "the ports testbench")
+        if printed[name] <= 0:
+            raise ParameterError(f"the ports testbench printed {name} = {printed[name]:g}")
 
     run = "ports testbench, the applied amplifier's element"
     values = {name: (printed[name], run) for name in ("rs_ohm", "cpad_f", "mixer_f", "mixer_ohm")}

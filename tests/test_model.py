@@ -384,7 +384,7 @@ def test_application_element_missing_from_the_log_fails():
         application(printed_log(APPLIED, skip="ld_loss_ohm"))
 
 
-@pytest.mark.parametrize("value", ["nan", "-5.0e+00", "0.0e+00"])
+@pytest.mark.parametrize("value", ["nan", "-5.0e+00", "0.0e+00", "ohm"])
 def test_application_element_that_is_not_positive_fails(value):
     log = printed_log(APPLIED).replace(f"mixer_ohm = {APPLIED['mixer_ohm']:.12e}", f"mixer_ohm = {value}")
     with pytest.raises(ParameterError, match="printed mixer_ohm"):
