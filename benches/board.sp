@@ -5,10 +5,16 @@
 rport emf rf_in 50
 .ends board_port
 
-* off-chip lg, q 40 at 915 mhz, resonates the input at 915 mhz with the pad
-.subckt board_lg rf_in pad_in l=39.5n
-lg rf_in lg_mid {l}
-rlg lg_mid pad_in {6.2832*915e6*l/40}
+* off-chip lg, a wire-wound 0402 chip inductor
+* the part's 0.16 pf of winding capacitance self-resonates it near 2.2 ghz, so below that it
+* acts as l/(1 - (f/fsrf)^2). its nominal is chosen for the tuned inductance l at 915 mhz
+* (32.7 nh for 39.5 nh), and its series loss for q 40 there
+.subckt board_lg rf_in pad_in l=39.5n cpar=0.16p
+.param w915 = {6.2832*915e6}
+.param lnom = {l/(1 + w915*w915*l*cpar)}
+lg rf_in lg_mid {lnom}
+rlg lg_mid pad_in {w915*lnom*(1 - w915*w915*lnom*cpar)/40}
+clg rf_in pad_in {cpar}
 .ends board_lg
 
 * mixer input, ac coupled inside the IP so both parts go to ground

@@ -16,17 +16,23 @@ xiref iref 0 board_iref
 xdut pad_in out iref en vdd 0 lna
 xmix out 0 board_mixer
 
-* second copy as a two-port, port 2 in place of the mixer
+* second copy as a two-port from rf_in, port 2 in place of the mixer
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 xlg2 p1 pad2 board_lg
 xiref2 iref2 0 board_iref
 xdut2 pad2 p2 iref2 en vdd 0 lna
 
+* third copy as a two-port from pad_in, the ip alone
+vp3 p3 0 dc 0 ac 0 portnum 3 z0 50
+vp4 p4 0 dc 0 ac 0 portnum 4 z0 50
+xiref3 iref3 0 board_iref
+xdut3 p3 p4 iref3 en vdd 0 lna
+
 .control
 set num_threads=1
 op
-let idd_ua = -i(vdd)*1e6/2
+let idd_ua = -i(vdd)*1e6/3
 let gate_v = v(xdut.xcore.gate)
 echo "idd_ua = $&idd_ua"
 echo "gate_v = $&gate_v"
@@ -36,6 +42,12 @@ let ls_shunt_ff = 1e15*(@c.xdut.xls.ca[capacitance] + @c.xdut.xls.cb[capacitance
 let ld_shunt_ff = 1e15*(@c.xdut.xld.ca[capacitance] + @c.xdut.xld.cb[capacitance])
 echo "ls_shunt_ff = $&ls_shunt_ff"
 echo "ld_shunt_ff = $&ld_shunt_ff"
+
+* spiral series resistance at this corner's metal and temperature, from the dc drop
+let ls_loss_ohm = abs(v(xdut.xls.mid)/i(l.xdut.xls.lcoil))
+let ld_loss_ohm = abs((v(xdut.xld.mid) - v(vdd))/i(l.xdut.xld.lcoil))
+echo "ls_loss_ohm = $&ls_loss_ohm"
+echo "ld_loss_ohm = $&ld_loss_ohm"
 
 * gain and match with the real load, over the band and the datasheet's span
 ac lin 1001 500e6 1500e6
@@ -64,24 +76,41 @@ if failed > 0
   quit 1
 end
 
-* stability of the two-port
+* stability of both two-ports
 sp dec 400 10e6 6e9
 let k_min = 1e99
+let k_pad_min = 1e99
+let delta_pad_max = 1e99
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
+let delta_pad = S_3_3*S_4_4 - S_3_4*S_4_3
+let k_pad = (1 - mag(S_3_3)^2 - mag(S_4_4)^2 + mag(delta_pad)^2)/(2*mag(S_3_4*S_4_3))
+let delta_pad_mag = mag(delta_pad)
 meas sp k_min min k
+meas sp k_pad_min min k_pad
+meas sp delta_pad_max max delta_pad_mag
 
-if k_min >= 1e98
-  echo "error: measure k_min did not run"
-  quit 1
+foreach name k_min k_pad_min delta_pad_max
+  if $name >= 1e98
+    echo "error: measure $name did not run"
+    quit 1
+  end
 end
 
-* frequency of the minimum by index search, since vecmin returns a value.
+* frequency of each extreme by index search, since vecmin returns a value.
 * meas keeps seven digits, so the sample nearest its result is taken
 let distance = abs(k - k_min)
 let away = 1e99*(distance gt vecmin(distance))
 let k_min_mhz = vecmin(real(frequency) + away)/1e6
 echo "k_min_mhz = $&k_min_mhz"
-wrdata stability.dat k
+let distance = abs(k_pad - k_pad_min)
+let away = 1e99*(distance gt vecmin(distance))
+let k_pad_mhz = vecmin(real(frequency) + away)/1e6
+echo "k_pad_mhz = $&k_pad_mhz"
+let distance = abs(delta_pad_mag - delta_pad_max)
+let away = 1e99*(distance gt vecmin(distance))
+let delta_pad_mhz = vecmin(real(frequency) + away)/1e6
+echo "delta_pad_mhz = $&delta_pad_mhz"
+wrdata stability.dat k k_pad delta_pad_mag
 .endc
 .end

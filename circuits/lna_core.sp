@@ -3,4 +3,5 @@ xin pad gate src x vss lna_input
 xcas tank x vcas vss lna_cascode
 xload tank out vdd vss lna_load
 xbias iref en gate vcas vdd vss lna_bias
+xdecap vdd vss lna_decap
 .ends lna_core

@@ -37,12 +37,15 @@ xm1_20 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.1
 xm1_21 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
 xm1_22 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
 
-* src damper, about 195 ohm in series with 0.78 pf, on chip beside m1
+* src damper, two sections
 * the spiral's own capacitance resonates ls near 3.5 ghz, above which src is capacitive and
-* the gate shows negative resistance. without the damper k falls to -0.43 at 3.7 ghz at tt
-* (sparam, schematic). the capacitor keeps its conductance, and so its noise, low at 915 mhz.
-* sized for k of 1.3 with the spirals' shunt capacitance at 1.5 times its estimate at ff_cold
-* (make crossings, extracted), for 0.03 db of noise figure at tt
-xrdamp src damp sky130_fd_pr__res_generic_po w=2 l=8
+* the gate shows negative resistance. the first section holds src resistive above 3 ghz, the
+* second around ls's resonance, which falls to 2.8 ghz with its shunt capacitance at 1.5 times
+* the estimate. together with rout they keep k from the pad above 2 at that crossing (make
+* crossings), for 0.14 db of noise figure at tt. a single section that does the same costs
+* more, since its capacitor must pass 2.8 ghz and so also loads src at 915 mhz
+xrdamp src damp sky130_fd_pr__res_generic_po w=2 l=4.1
 xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=32
+xrdamp2 src damp2 sky130_fd_pr__res_generic_po w=2 l=12.3
+xcdamp2 damp2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends lna_input

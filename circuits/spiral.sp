@@ -1,7 +1,8 @@
-.subckt spiral a b sub l=4n q=6 cshunt=20f
-* series loss for the given q at 915 mhz, shunt cap split over both ends
+.subckt spiral a b sub l=4n width=10 length=1000 cshunt=20f
+* series loss in the kit's metal5 resistor, so that it follows the corner's sheet resistance
+* and the temperature. length is set for q 6 at 915 mhz, 27 c and typical metal
 lcoil a mid {l}
-rloss mid b {6.2832*915e6*l/q}
+rloss mid b sky130_fd_pr__res_generic_m5 w={width} l={length}
 ca a sub {cshunt/2}
 cb b sub {cshunt/2}
 .ends spiral

@@ -17,7 +17,7 @@ CPRECHARGE_SIDE = 24.0
 
 # poly resistors: model, width, length, series segments
 RDQ = ("high", 1.0, 12.0, 1)
-RDAMP = ("generic", 2.0, 8.0, 1)
+RDAMP = ("generic", 2.0, 4.1, 1)
 RBOOST = ("high", 0.35, 20.0, 2)
 RSHIFT = ("high", 0.35, 40.0, 2)
 RCAS = ("high", 1.0, 30.0, 2)

@@ -2,9 +2,9 @@
 * the crossings configuration includes this file ahead of the testbench, and ngspice keeps
 * the first definition of a subcircuit, so this one stands in for circuits/spiral.sp.
 * spiral_cscale is left out of the parameter list, since a default there would shadow the corner's
-.subckt spiral a b sub l=4n q=6 cshunt=20f
+.subckt spiral a b sub l=4n width=10 length=1000 cshunt=20f
 lcoil a mid {l}
-rloss mid b {6.2832*915e6*l/q}
+rloss mid b sky130_fd_pr__res_generic_m5 w={width} l={length}
 ca a sub {spiral_cscale*cshunt/2}
 cb b sub {spiral_cscale*cshunt/2}
 .ends spiral
