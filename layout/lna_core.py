@@ -14,10 +14,13 @@ COUT_SIDE = 38.0
 CVG_SIDE = CVCAS_SIDE = 20.0
 CTIME_SIDE = 36.0
 CPRECHARGE_SIDE = 24.0
+CDAMP2_SIDE = 22.0
 
 # poly resistors: model, width, length, series segments
 RDQ = ("high", 1.0, 12.0, 1)
 RDAMP = ("generic", 2.0, 4.1, 1)
+RDAMP2 = ("generic", 2.0, 12.3, 1)
+ROUT = ("generic", 4.9, 2.0, 1)
 RBOOST = ("high", 0.35, 20.0, 2)
 RSHIFT = ("high", 0.35, 40.0, 2)
 RCAS = ("high", 1.0, 30.0, 2)
@@ -25,6 +28,12 @@ RCAS = ("high", 1.0, 30.0, 2)
 RFEED = ("xhigh", 0.35, 13.6, 1)
 RTIME = ("high", 0.35, 300.0, 12)
 RPRECHARGE = ("high", 0.35, 230.0, 10)
+
+# supply decoupling, in pairs of finger rows on a shared gate bar
+DEC_PAIRS, DEC_FINGERS, DEC_W, DEC_L = 5, 22, 11.3, 4.0
+DEC_CAP_END = 11.2    # height of the outer mim rows
+RDEC_W, RDEC_L, RDEC_COLUMNS = 110.0, 4.5, 4
+TAP_RAIL = 0.5
 
 # bias and start-up transistors: name, width, length, drain, gate, source
 BIAS_NFETS = [
@@ -310,10 +319,10 @@ def poly_resistor(d, x, y, model, width, length, count, spacing=0.48):
     return dict(ends=ends, box=(x - 0.46, y - 0.2, x1 + 0.46, y + total + 0.2))
 
 
-def generic_resistor(d, x, y, width, length):
-    """An n+ poly resistor lying along x, with a column of contacts in each head.
+def generic_resistor(d, x, y, width, length, columns=1):
+    """An n+ poly resistor lying along x, with columns of contacts in each head.
     Returns the two heads' metal1 boxes."""
-    head = 0.6
+    head = 0.6 + 0.34 * (columns - 1)
     d.box("poly", x, y, x + 2 * head + length, y + width)
     d.box("polyres", x + head, y, x + head + length, y + width)
     d.box("npc", x - 0.1, y - 0.1, x + 2 * head + length + 0.1, y + width + 0.1)
@@ -542,24 +551,43 @@ def load(d, arr):
     d.via(tank_end[0], tank_end[1], "m1", "m3", width=width, height=0.5)
     d.box("m3", tank[2], tank_end[1] - 0.25, tank_end[0] + width / 2, tank[3])
     d.via(vdd_end[0], vdd_end[1], "m1", "m2", width=width, height=0.5)
-    return dict(cout=cout, ctune=ctune, tank=tank, vdd=vdd_end, rdq=rdq["box"])
+
+    # Rout left of Cout, its far head the out pin
+    model, width, length, count = ROUT
+    x = cout[0] - MIM_PLATE - 1.0 - (1.2 + length)
+    y = (cout[1] + cout[3]) / 2 - width / 2
+    pin, plate = generic_resistor(d, x, y, width, length)
+    for end in (pin, plate):
+        d.stack(end[0], end[1], end[2], end[3], "m1", "m3")
+    d.box("m3", plate[0], plate[1], cout[0], plate[3])
+    return dict(cout=cout, ctune=ctune, tank=tank, vdd=vdd_end, rdq=rdq["box"],
+                out=((pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2))
 
 
 def damper(d, arr, caps, out):
-    """Rdamp from the end of the src bus, Cdamp beyond it under Ctune, its bottom plate on vss."""
+    """Rdamp and Rdamp2 one above the other from the end of the src bus. Cdamp sits over Rdamp2
+    and Cdamp2 beyond it, on one bottom plate that returns to vss."""
     ring, src = arr["ring"], caps["src"]
     model, width, length, count = RDAMP
+    model, second_width, second_length, count = RDAMP2
     y = (src[1] + src[3]) / 2 - width / 2
+    second_y = y + width + 0.6
     x = ring[2] + 2.0
-    d.box("m4", src[2] - 0.5, src[1], x + 0.6, src[3])
+    d.box("m4", src[2] - 0.5, src[1], x + 0.6, second_y + second_width)
     left, right = generic_resistor(d, x, y, width, length)
-    for end in (left, right):
+    second_left, second_right = generic_resistor(d, x, second_y, second_width, second_length)
+    for end in (left, right, second_left, second_right):
         d.stack(end[0], end[1], end[2], end[3], "m1", "m4")
-    cap = mim(d, right[2] + 1.6, ring[1], CDAMP_W, CDAMP_L)
-    d.box("m4", right[0], right[1], cap[0] + 1.0, right[3])
+
+    # caps, each top plate reached in metal4 from its resistor
+    cap = mim(d, right[2] + 1.6, second_y + second_width + 1.55, CDAMP_W, CDAMP_L)
+    d.box("m4", right[0], right[1], cap[0] + 1.0, cap[1] + 1.0)
+    second_cap = mim(d, cap[2] + 1.6, ring[1], CDAMP2_SIDE, CDAMP2_SIDE)
+    d.box("m4", second_right[0], second_right[1], second_cap[0] + 1.0, second_right[3])
+    d.box("m3", cap[2], cap[1] - MIM_PLATE, second_cap[0], second_cap[3] + MIM_PLATE)
     if cap[3] + MIM_PLATE + 0.3 > out["ctune"][1] - MIM_PLATE:
         raise ValueError("cdamp meets ctune")
-    return cap
+    return second_cap
 
 
 # bias block
@@ -695,6 +723,119 @@ def check_stubs(pins, tracks):
                 raise ValueError(f"stubs of {one[1]} and {other[1]} meet at x {one[2]:.2f} and {other[2]:.2f}")
 
 
+# supply decoupling
+
+def decap(d, edge, vdd_x, vdd_y):
+    """The decoupling right of the core's vss spine: the vdd bar, Rdec and the dec bus, then pairs of
+    finger rows. A MIM over the rows has its bottom plate on dec and its top plate on vss, and that
+    metal4 runs back over the bars to the spine. Returns the outer ring's right edge and the label places."""
+    bottom, top = edge[1] + 0.5, edge[3] - 0.5
+    spine = edge[2]
+    span = DEC_FINGERS * (STRIP + DEC_L) + STRIP
+    pair = 2 * DEC_W + 2 * BAND_GAP + BAND
+    height = DEC_PAIRS * pair + (DEC_PAIRS - 1) * (2 * DIFF_SPACE + TAP_RAIL) + 2 * DIFF_SPACE
+    slack = top - bottom - height
+    if slack < 0:
+        raise ValueError(f"decap rows need {height:.2f} um of height")
+
+    # spine: the old ring's right side, with metal3 and metal4 over it
+    d.box("tap", spine - 0.5, bottom, spine, top)
+    d.box("psdm", spine - 0.5 - IMPLANT, bottom, spine + IMPLANT, top)
+    d.box("li", spine - 0.5, bottom, spine, top)
+    d.box("m1", spine - 0.5, bottom, spine, top)
+    d.cuts("licon", spine - 0.38, bottom + 0.12, spine - 0.12, top - 0.12)
+    d.cuts("mcon", spine - 0.44, bottom + 0.06, spine - 0.06, top - 0.06)
+    # the core's vdd feed crosses the spine in metal2, so the spine's lower vias stop short of it
+    for low, high in ((bottom + 0.3, vdd_y - 0.9), (vdd_y + 0.9, top - 0.3)):
+        d.stack(spine - 0.5, low, spine, high, "m1", "m3")
+    d.box("m3", spine - 0.5, bottom + 0.3, spine + 1.0, top - 0.3)
+    d.cuts("via3", spine - 0.41, bottom + 0.39, spine + 0.91, top - 0.39)
+
+    # vdd bar, Rdec and the dec bus
+    vdd_bar = (spine + 1.5, bottom + 0.5, spine + 3.5, top - 0.5)
+    d.stack(*vdd_bar, "m1", "m3")
+    d.box("m2", vdd_x - 0.14, vdd_y - 0.5, vdd_bar[0] + 0.5, vdd_y + 0.5)
+    dec = generic_resistor(d, vdd_bar[2] - 0.5, (bottom + top - RDEC_W) / 2, RDEC_W, RDEC_L, RDEC_COLUMNS)[1]
+    bus = (dec[2] - 0.5, bottom + 0.5, dec[2] + 1.5, top - 0.5)
+    d.stack(*bus, "m1", "m3")
+    x0 = bus[2] + 0.5
+    x1 = x0 + span
+    ring_x0 = x1 + DIFF_SPACE
+    outer = ring_x0 + 0.5
+    vss_bar = ring_x0 - 1.5
+
+    # finger rows, each pair on one gate bar
+    y = bottom + DIFF_SPACE + slack / 2
+    rows, bars, rails = [], [], []
+    for k in range(DEC_PAIRS):
+        islands = [(["vss"] * (DEC_FINGERS + 1), ["dec"] * DEC_FINGERS)]
+        lower = mos_row(d, x0, y, DEC_W, DEC_L, islands)
+        upper = mos_row(d, x0, lower["y1"] + 2 * BAND_GAP + BAND, DEC_W, DEC_L, islands)
+        gate_bar(d, lower, lower["gates"][0][0], lower["gates"][-1][1], 1)
+        for gate in upper["gates"]:
+            finger_to_band(d, upper, gate, -1)
+        band_npc(d, lower, 1)
+        d.box("nsdm", x0 - IMPLANT, lower["y0"] - DIFF_SPACE / 2, x1 + DIFF_SPACE / 2, upper["y1"] + DIFF_SPACE / 2)
+        rows += [lower, upper]
+        bars.append(band_y(lower, 1) + BAND / 2)
+        y = upper["y1"] + DIFF_SPACE
+        if k < DEC_PAIRS - 1:
+            rails.append(y)
+            y += TAP_RAIL + DIFF_SPACE
+
+    # tap rails between pairs, joined to the ring
+    for rail in rails:
+        d.box("tap", x0, rail, ring_x0, rail + TAP_RAIL)
+        d.box("psdm", x0 - IMPLANT, rail - DIFF_SPACE / 2, ring_x0, rail + TAP_RAIL + DIFF_SPACE / 2)
+        d.cuts("licon", x0 + 0.12, rail + 0.12, ring_x0 - 0.3, rail + TAP_RAIL - 0.12)
+        d.box("li", x0, rail, ring_x0, rail + TAP_RAIL)
+        d.cuts("mcon", x0 + 0.06, rail + 0.06, ring_x0 - 0.3, rail + TAP_RAIL - 0.06)
+        d.box("m1", x0, rail, ring_x0, rail + TAP_RAIL)
+        d.cuts("via", x0 + 0.1, rail + 0.175, ring_x0 - 0.3, rail + TAP_RAIL - 0.175)
+
+    # strips: metal1 out to the rail or ring beside them, via1 up to the vss stripes
+    for index, row in enumerate(rows):
+        pair_index = index // 2
+        if index % 2 == 0:
+            low, high = (rails[pair_index - 1] + TAP_RAIL if pair_index else bottom), row["y0"]
+            via_low, via_high = row["y0"] + 0.1, row["y1"] - 0.4
+        else:
+            low, high = row["y1"], (rails[pair_index] if pair_index < len(rails) else top)
+            via_low, via_high = row["y0"] + 0.4, row["y1"] - 0.1
+        for xc, net, island in row["strips"]:
+            d.box("m1", xc - 0.13, low, xc + 0.13, high)
+            d.cuts("via", xc - 0.075, via_low, xc + 0.075, via_high)
+
+    # gate bars: metal1 into the dec bus, a metal2 stripe over each with via2 up to the plate
+    cap_x1 = vss_bar - 1.4
+    first, last = rows[0]["gates"][0][0], rows[0]["gates"][-1][1]
+    for bar in bars:
+        d.box("m1", bus[2] - 0.3, bar - 0.145, first, bar + 0.145)
+        d.box("m2", bus[0], bar - 0.3, vss_bar - 0.3, bar + 0.3)
+        d.cuts("via", first, bar - 0.075, min(last, vss_bar - 0.4), bar + 0.075)
+        d.cuts("via2", x0, bar - 0.1, cap_x1, bar + 0.1)
+
+    # vss stripes between the bars, up at the ring's right side to the vss metal4
+    edges = [bottom] + [b for bar in bars for b in (bar - 0.6, bar + 0.6)] + [top]
+    for low, high in zip(edges[::2], edges[1::2]):
+        d.box("m2", bus[2] + 0.3, low, outer, high)
+    d.box("m2", vss_bar, bottom, outer, top)
+    d.cuts("via", ring_x0 + 0.1, bottom + 0.3, outer - 0.1, top - 0.3)
+    d.box("m3", vss_bar, bottom + 0.3, outer, top - 0.3)
+    d.cuts("via2", vss_bar + 0.1, bottom + 0.4, outer - 0.1, top - 0.4)
+    d.cuts("via3", vss_bar + 0.1, bottom + 0.4, outer - 0.1, top - 0.4)
+
+    # mim rows between the bars on one dec plate, under one vss metal4
+    d.box("m3", bus[0], bottom + 0.3, cap_x1 + MIM_PLATE, top - 0.3)
+    spans = [(bars[0] - 0.5 - DEC_CAP_END, bars[0] - 0.5)]
+    spans += [(one + 0.5, other - 0.5) for one, other in zip(bars, bars[1:])]
+    spans += [(bars[-1] + 0.5, bars[-1] + 0.5 + DEC_CAP_END)]
+    for low, high in spans:
+        mim(d, x0, low, cap_x1 - x0, high - low)
+    d.box("m4", spine - 0.5, bottom + 0.3, outer, top - 0.3)
+    return dict(outer=outer, vdd=((vdd_bar[0] + vdd_bar[2]) / 2, vdd_y), vss=(spine + 0.25, vdd_y + 2.0))
+
+
 def draw(path):
     d = Drawing("lna_core")
     arr = array(d, 0.0, 0.0)
@@ -719,10 +860,11 @@ def draw(path):
     check_stubs(pins, tracks)
     channel(d, top, pins, TRACKS)
 
-    # outer tap ring and the vss joins to it
+    # tap ring round the core and the decoupling, the vss joins to it
     extent = d.cell.bounding_box()
     edge = (extent[0][0] - 1.5, extent[0][1] - 1.5, extent[1][0] + 1.5, extent[1][1] + 1.5)
-    tap_ring(d, *edge)
+    supply = decap(d, edge, vdd_x, tracks["vdd"] + TRACK / 2)
+    tap_ring(d, edge[0], edge[1], supply["outer"], edge[3])
     d.box("m1", edge[0], block["nrail"][1], block["nrail"][0], block["nrail"][3])
     for cap in block["caps"]:
         d.box("m3", cap[0] - MIM_PLATE, edge[1], cap[2] + MIM_PLATE, cap[1])
@@ -730,20 +872,18 @@ def draw(path):
     d.box("m1", ring[2] - 0.5, ring[3] - 0.5, edge[2], ring[3])
     ctune = out["ctune"]
     d.box("m3", ctune[2] + MIM_PLATE, ctune[1] - MIM_PLATE, edge[2], ctune[1] + 2.0)
-    d.stack(edge[2] - 0.45, ctune[1] - MIM_PLATE, edge[2] - 0.05, ctune[1] + 2.0, "m1", "m3")
-
-    d.box("m3", cdamp[2] + MIM_PLATE, cdamp[1] - MIM_PLATE, edge[2], cdamp[1] + 2.0)
-    d.stack(edge[2] - 0.45, cdamp[1] - MIM_PLATE, edge[2] - 0.05, cdamp[1] + 2.0, "m1", "m3")
+    d.box("m3", cdamp[2] + MIM_PLATE, cdamp[1] - MIM_PLATE, edge[2], cdamp[3] + MIM_PLATE)
 
     # labels
     d.label("m3", "pad", caps["cin"][0] + 0.1, (caps["cin"][1] + caps["cin"][3]) / 2)
     d.label("m4", "src", caps["src"][0] + 0.5, (caps["src"][1] + caps["src"][3]) / 2)
     d.label("m4", "tank", out["tank"][0] + 0.5, (out["tank"][1] + out["tank"][3]) / 2)
-    d.label("m3", "out", out["cout"][0] - 0.1, (out["cout"][1] + out["cout"][3]) / 2)
-    for net in ("iref", "en", "vdd"):
+    d.label("m3", "out", *out["out"])
+    for net in ("iref", "en"):
         xs = [p[1] for p in pins if p[0] == net]
         d.label("m3", net, min(xs) - 0.15, tracks[net] + TRACK / 2)
-    d.label("m1", "vss", edge[0] + 0.25, (edge[1] + edge[3]) / 2)
+    d.label("m3", "vdd", *supply["vdd"])
+    d.label("m4", "vss", *supply["vss"])
     d.label("m4", "gate", arr["gate"][0], arr["gate"][1])
     d.label("m2", "vcas", vcas_x, arr["vcas"][1])
     d.write(path)
