@@ -36,17 +36,21 @@ op
 * application elements as simulated, so that a corner's own values reach the model
 let lg_h = @l.xlg.lg[inductance]
 let lg_loss_ohm = @r.xlg.rlg[resistance]
+let lg_par_f = @c.xlg.clg[capacitance]
 let rs_ohm = @r.xport.rport[resistance]
 let cpad_f = @c.xamp.cpad[capacitance]
 let ls_h = @l.xamp.xls.lcoil[inductance]
-let ls_loss_ohm = @r.xamp.xls.rloss[resistance]
 let ls_shunt_f = @c.xamp.xls.ca[capacitance] + @c.xamp.xls.cb[capacitance]
 let ld_h = @l.xamp.xld.lcoil[inductance]
-let ld_loss_ohm = @r.xamp.xld.rloss[resistance]
 let ld_shunt_f = @c.xamp.xld.ca[capacitance] + @c.xamp.xld.cb[capacitance]
 let mixer_f = @c.xmix.cmix[capacitance]
 let mixer_ohm = @r.xmix.rmix[resistance]
-print lg_h lg_loss_ohm rs_ohm cpad_f ls_h ls_loss_ohm ls_shunt_f ld_h ld_loss_ohm ld_shunt_f mixer_f mixer_ohm
+
+* the spirals' metal5 resistors report their value at tnom, so their loss at this corner's
+* temperature is taken from the dc drop across them instead
+let ls_loss_ohm = abs(v(xamp.xls.mid)/i(l.xamp.xls.lcoil))
+let ld_loss_ohm = abs((v(xamp.xld.mid) - v(vdd))/i(l.xamp.xld.lcoil))
+print lg_h lg_loss_ohm lg_par_f rs_ohm cpad_f ls_h ls_loss_ohm ls_shunt_f ld_h ld_loss_ohm ld_shunt_f mixer_f mixer_ohm
 
 let src_dc = v(xamp.src)
 let tank_dc = v(xamp.tank)

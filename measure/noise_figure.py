@@ -424,10 +424,10 @@ def parse_arguments(argv):
         parser.error("--feed needs the spectra file, --shares and --feed-group")
     if args.feed_group is not None and args.feed_group not in [name for name, _, _ in args.device]:
         parser.error("--feed-group must name a --device rule")
-    # a device rule may feed a path group of the same name, never two of one kind
-    for names in ([name for name, _ in args.group], [name for name, _, _ in args.device]):
-        if len(set(names)) != len(names):
-            parser.error("group names must differ")
+    # device rules of one name add up, and may feed a path group of that name as well
+    names = [name for name, _ in args.group]
+    if len(set(names)) != len(names):
+        parser.error("group names must differ")
     if args.band[0] > args.band[1]:
         parser.error("--band F1 must not exceed F2")
     return args

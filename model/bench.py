@@ -50,6 +50,24 @@ def deck(template, folder, header, netlist, replace=()):
     return path
 
 
+def vg_net(netlist):
+    """m1's bias net inside the core: xbias.vg in the schematic, xbias_vg once extracted and flattened."""
+    try:
+        lines = Path(netlist).read_text().lower().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if fields[:2] == [".subckt", "lna_core"]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            return "xbias_vg"
+        elif inside and fields and fields[0] == "xbias" and fields[-1] == "lna_bias":
+            return "xbias.vg"
+    raise BenchError(f"{netlist} has no subcircuit lna_core")
+
+
 def ngspice(path, folder):
     log = path.with_suffix(".log")
     with open(log, "w") as handle:
@@ -77,8 +95,12 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
+    # the decks name vg as extracted, and their own check stops a run on a wrong name
+    vg = vg_net(netlist)
+
     # port runs of the core for the small-signal elements
-    log = ngspice(deck("benches/model_ports.sp", folder, header, netlist), folder)
+    log = ngspice(deck("benches/model_ports.sp", folder, header, netlist,
+                       replace=[("xcore.xbias_vg", f"xcore.{vg}")]), folder)
     entries = {**application(log), **port_parameters(folder)}
     entries["rfeed_ohm"] = (printed_figure(log, "rfeed_ohm", "model_ports.sp"),
                             "ports testbench, 1 A across rfeed at 10 Hz")
@@ -117,7 +139,8 @@ def main():
     # the same netlist's .noise, measured as the noise testbench measures it
     noise_run = deck("benches/noise.sp", folder, header, netlist, replace=[
         (".include circuits/lna_core.sp\n", ".include $SIGNOFF_NETLIST\n"),
-        (".include benches/board.sp\n", ".include $SIGNOFF_HEADER\n.include benches/board.sp\n")])
+        (".include benches/board.sp\n", ".include $SIGNOFF_HEADER\n.include benches/board.sp\n"),
+        ("xdut.xcore.xbias_vg", f"xdut.xcore.{vg}")])
     ngspice(noise_run, folder)
     post = subprocess.run(["sh", "measure/noise_post.sh", str(folder), noise_run.name], cwd=ROOT,
                           capture_output=True, text=True)

@@ -11,7 +11,7 @@ from lna_model import SPOT, ParameterError, responses
 PORT_COLUMNS = ["i_pad", "i_src", "i_tank", "i_out", "gate", "x"]
 
 
-APPLICATION = ["lg_h", "lg_loss_ohm", "rs_ohm", "cpad_f", "ls_h", "ls_loss_ohm", "ls_shunt_f",
+APPLICATION = ["lg_h", "lg_loss_ohm", "lg_par_f", "rs_ohm", "cpad_f", "ls_h", "ls_loss_ohm", "ls_shunt_f",
                "ld_h", "ld_loss_ohm", "ld_shunt_f", "mixer_f", "mixer_ohm"]
 
 
@@ -33,7 +33,9 @@ def application(log):
     """Board, pad and spiral elements as the ports testbench printed them from its simulation.
 
     A coil's loss is kept as its Q at 915 MHz, the frequency at which the
-    netlists state it.
+    netlists state it. The spirals' losses are read from the dc drop across
+    them, since their metal resistors report the value at the nominal
+    temperature.
     """
     printed = {}
     for name in APPLICATION:
@@ -43,10 +45,13 @@ def application(log):
 
     run = "ports testbench, the applied amplifier's element"
     values = {name: (printed[name], run) for name in ("rs_ohm", "cpad_f", "mixer_f", "mixer_ohm")}
-    for coil in ("lg", "ls", "ld"):
+    values["lg_par_f"] = (printed["lg_par_f"], f"{run}, across the whole part")
+    losses = {"lg": "from its series resistance", "ls": "from the dc drop across its series resistance",
+              "ld": "from the dc drop across its series resistance"}
+    for coil, source in losses.items():
         inductance, loss = printed[f"{coil}_h"], printed[f"{coil}_loss_ohm"]
         values[f"{coil}_h"] = (inductance, run)
-        values[f"{coil}_q"] = (2 * math.pi * SPOT * inductance / loss, f"{run}, from its series resistance")
+        values[f"{coil}_q"] = (2 * math.pi * SPOT * inductance / loss, f"{run}, {source}")
     for coil in ("ls", "ld"):
         values[f"{coil}_shunt_f"] = (printed[f"{coil}_shunt_f"], f"{run}, both ends")
     values["q_hz"] = (SPOT, "the frequency at which every coil's q is quoted")
@@ -75,7 +80,7 @@ def read_port(path):
 
 
 def port_parameters(folder):
-    """Input network, m1, m2 and tank from the core with one port driven at a time.
+    """Input network, m1, m2, tank and output from the core with one port driven at a time.
 
     Every port is held at its dc level and driven in turn with 1 V
     (files ports_pad, ports_src, ports_tank and ports_out), and
@@ -140,29 +145,45 @@ def port_parameters(folder):
     gmb = (yx * src["x"] + s * cgd * (src["x"] - src["gate"]) + m1_current(src, 1.0) + gm2 * src["x"])
     ysrc = src["i_src"] - s * ctot * (1 - src["gate"]) + m1_current(src, 1.0) - gmb
 
-    # m2's output admittance from the x node with the tank driven, then the tank itself
+    # output branch with out driven: cout to the tank, its bottom plate on outc, rout from outc to out.
+    # the tank's current gives cout and the time constant of rout with everything on outc, and the
+    # out current less the pad's coupling gives that capacitance and any conductance at out
+    series = -1 / out["i_tank"]
+    cout = -1 / (s.imag * series.imag)
+    time_constant = series.real * cout
+    outc = 1 / (1 + s * time_constant)
+    ratio = (out["i_out"] - s * cpad_out) / (s * outc)
+    gout = -s.imag * ratio.imag
+    coutc = ratio.real - gout * time_constant
+    rout = time_constant / coutc
+    cout_bottom = coutc - cout
+
+    # m2's output admittance from the x node with the tank driven, then the tank itself less the
+    # output branch to the held out port
     gds2 = (yx * tank["x"] + s * cgd * (tank["x"] - tank["gate"]) + m1_current(tank, 0.0)
             + gm2 * tank["x"])
-    cout = (-out["i_tank"] / s).real
-    ytank = tank["i_tank"] - s * cout - s * cgate_tank * (1 - tank["gate"]) + gm2 * tank["x"] - gds2
-    yout = out["i_out"] - s * (cout + cpad_out)
+    branch = 1 / (1 / (s * cout) + 1 / (s * cout_bottom + 1 / rout))
+    ytank = tank["i_tank"] - branch - s * cgate_tank * (1 - tank["gate"]) + gm2 * tank["x"] - gds2
 
     at = int(np.argmin(abs(freq - SPOT)))
     if abs(freq[at] - SPOT) > 1e3:
         raise ParameterError(f"the port runs have no point at {SPOT:g} Hz")
     w = 2 * math.pi * SPOT
 
-    # src: junctions and wiring in parallel with the damper's resistor and capacitor
+    # src: junctions and wiring in parallel with the damper's two series sections
+    scale = np.array([1e-12, 100.0, 1e-12, 100.0, 1e-12])
+
     def damper_error(values):
-        csrc, rdamp, cdamp = values * np.array([1e-12, 100.0, 1e-12])
-        model = s * csrc + s * cdamp / (1 + s * rdamp * cdamp)
+        csrc, rdamp, cdamp, rdamp2, cdamp2 = values * scale
+        model = s * csrc + s * cdamp / (1 + s * rdamp * cdamp) + s * cdamp2 / (1 + s * rdamp2 * cdamp2)
         return np.concatenate([(model - ysrc).real, (model - ysrc).imag]) / abs(ysrc).max()
 
-    fit = least_squares(damper_error, [0.3, 2.0, 0.8], bounds=([0, 0, 0], [np.inf] * 3))
+    fit = least_squares(damper_error, [0.3, 1.0, 0.8, 3.0, 1.0], bounds=([0] * 5, [np.inf] * 5))
     if not fit.success or np.max(np.abs(fit.fun)) > 0.02:
-        raise ParameterError(f"the src admittance does not fit a capacitor beside a damper "
+        raise ParameterError(f"the src admittance does not fit a capacitor beside a two-section damper "
                              f"(worst error {np.max(np.abs(fit.fun)):.3f} of its largest value)")
-    csrc, rdamp, cdamp = fit.x * np.array([1e-12, 100.0, 1e-12])
+    csrc, *sections = fit.x * scale
+    (rdamp, cdamp), (rdamp2, cdamp2) = sorted([sections[:2], sections[2:]], key=lambda rc: rc[0] * rc[1])
 
     ports = "ports testbench"
     values = {
@@ -183,6 +204,8 @@ def port_parameters(folder):
         "csrc_f": (csrc, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
         "rdamp_ohm": (rdamp, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
         "cdamp_f": (cdamp, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
+        "rdamp2_ohm": (rdamp2, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
+        "cdamp2_f": (cdamp2, f"{ports}, src admittance with src driven, fitted from 715 to 1115 MHz"),
         "cx_f": (yx[at].imag / w, f"{ports}, x node with pad driven"),
         "gx_s": (yx[at].real, f"{ports}, x node with pad driven"),
         "gm2_s": (gm2[at].real, f"{ports}, tank current over x's voltage with pad driven"),
@@ -191,8 +214,11 @@ def port_parameters(folder):
         "ctank_f": (ytank[at].imag / w, f"{ports}, tank driven: tank current less m2's and the couplings'"),
         "gtank_s": (ytank[at].real, f"{ports}, tank driven: tank current less m2's and the couplings'"),
         "cout_f": (cout[at], f"{ports}, out driven: tank current"),
-        "cout_bottom_f": (yout[at].imag / w, f"{ports}, out driven: out current less the couplings'"),
-        "gout_s": (max(yout[at].real, 0.0), f"{ports}, out driven: out current less the couplings'"),
+        "rout_ohm": (rout[at], f"{ports}, out driven: tank current and out current less the pad's coupling"),
+        "cout_bottom_f": (cout_bottom[at], f"{ports}, out driven: tank current and out current less the "
+                                           f"pad's coupling"),
+        "gout_s": (max(0.0, gout[at]), f"{ports}, out driven: tank current and out current less the "
+                                       f"pad's coupling"),
     }
     return {name: (float(value), run) for name, (value, run) in values.items()}
 
@@ -232,7 +258,13 @@ def transistor_noise(values, temp_k, measured):
         gamma1, delta1 = unknowns
         return [powers(gamma1, delta1, 1.0, rs)["m1"] / sim["m1"] - 1 for rs, sim in measured]
 
-    fit = least_squares(error, [1.0, 0.1], bounds=([0, 0], [np.inf, np.inf]), x_scale=[1.0, 1.0])
+    # two source resistances can leave two exact answers, so the fit starts near delta1 = 0, as the
+    # kit has no induced gate noise. that start can stick at delta1 = 0 when the correlated term is
+    # negative, since its slope is infinite there, and only then is it retried from above
+    for start in ([1.0, 0.1], [1.0, 3.0]):
+        fit = least_squares(error, start, bounds=([0, 0], [np.inf, np.inf]), x_scale=[1.0, 1.0])
+        if fit.success and np.max(np.abs(fit.fun)) <= 0.05:
+            break
     if not fit.success or np.max(np.abs(fit.fun)) > 0.05:
         raise ParameterError(f"m1's noise does not fit drain and gate noise (worst error "
                              f"{np.max(np.abs(fit.fun)):.3f})")

@@ -18,15 +18,16 @@ GATE_CORRELATION = 0.395j
 
 PARAMETERS = {
     # application circuit, pad and spirals, as simulated
-    "rs_ohm", "lg_h", "lg_q", "cpad_f", "ls_h", "ls_q", "ls_shunt_f", "ld_h", "ld_q", "ld_shunt_f",
+    "rs_ohm", "lg_h", "lg_q", "lg_par_f", "cpad_f", "ls_h", "ls_q", "ls_shunt_f", "ld_h", "ld_q", "ld_shunt_f",
     "mixer_f", "mixer_ohm", "q_hz",
     # input network and m1, from the core's port admittances
     "cin_f", "cpad_core_f", "cpad_out_f", "cgate_tank_f", "cgate_f", "ggate_s", "ctot_f", "cgd_f",
     "gm_s", "gm_delay_s", "gmb_s", "cmb_f", "go1_s", "cds1_f", "csrc_f", "rdamp_ohm", "cdamp_f",
+    "rdamp2_ohm", "cdamp2_f",
     # x node and m2
     "cx_f", "gx_s", "gm2_s", "gds2_s", "cds2_f",
     # tank and output
-    "ctank_f", "gtank_s", "cout_f", "cout_bottom_f", "gout_s",
+    "ctank_f", "gtank_s", "cout_f", "cout_bottom_f", "rout_ohm", "gout_s",
     "rfeed_ohm",
     # transistor noise, from the .noise runs
     "gamma1", "delta1", "gamma2",
@@ -107,7 +108,7 @@ class Nodal:
         return vector
 
 
-NODES = ["rf_in", "lg_mid", "pad", "gate", "src", "damp", "ls_mid", "x", "tank", "ld_mid", "out"]
+NODES = ["rf_in", "lg_mid", "pad", "gate", "src", "damp", "damp2", "ls_mid", "x", "tank", "ld_mid", "outc", "out"]
 
 
 def spiral_loss(p, inductance, q):
@@ -133,11 +134,12 @@ def amplifier(p, freq, source_admittance, load="mixer"):
         net.admittance(a, b, 1 / ohm)
         noise.append((group, [net.injection(a, b)], np.array([[1 / ohm]])))
 
-    # source and board inductor
+    # source and board inductor, its winding capacitance across the whole part
     net.admittance("rf_in", "0", source_admittance)
     noise.append(("source", [net.injection("0", "rf_in")], np.array([[source_admittance.real]])))
     net.admittance("rf_in", "lg_mid", 1 / (s * p["lg_h"]))
     resistor("lg_mid", "pad", spiral_loss(p, p["lg_h"], p["lg_q"]), "lg")
+    net.admittance("rf_in", "pad", s * p["lg_par_f"])
     net.admittance("pad", "0", s * (p["cpad_f"] + p["cpad_core_f"]))
 
     # dc block, gate and feed resistor
@@ -160,10 +162,12 @@ def amplifier(p, freq, source_admittance, load="mixer"):
     noise.append(("m1", [net.injection("gate", "src"), net.injection("x", "src")],
                   np.array([[gate, cross], [np.conj(cross), drain]])))
 
-    # source node: junctions and wiring, the damper, and ls with its shunt capacitance
+    # source node: junctions and wiring, the damper's two sections, and ls with its shunt capacitance
     net.admittance("src", "0", s * p["csrc_f"])
     resistor("src", "damp", p["rdamp_ohm"], "damp")
     net.admittance("damp", "0", s * p["cdamp_f"])
+    resistor("src", "damp2", p["rdamp2_ohm"], "damp")
+    net.admittance("damp2", "0", s * p["cdamp2_f"])
     net.admittance("src", "0", s * p["ls_shunt_f"] / 2)
     net.admittance("src", "ls_mid", 1 / (s * p["ls_h"]))
     resistor("ls_mid", "0", spiral_loss(p, p["ls_h"], p["ls_q"]), "ls")
@@ -174,14 +178,18 @@ def amplifier(p, freq, source_admittance, load="mixer"):
     net.transconductance("tank", "x", "tank", "0", p["gds2_s"] + s * p["cds2_f"])
     noise.append(("m2", [net.injection("tank", "x")], np.array([[p["gamma2"] * p["gm2_s"]]])))
 
-    # tank: de-q resistor, tuning cap, ld, and the output dc block
+    # tank: de-q resistor, tuning cap and ld
     net.admittance("tank", "0", s * p["ctank_f"])
     resistor("tank", "0", 1 / p["gtank_s"], "load")
     net.admittance("tank", "0", s * p["ld_shunt_f"] / 2)
     net.admittance("tank", "ld_mid", 1 / (s * p["ld_h"]))
     resistor("ld_mid", "0", spiral_loss(p, p["ld_h"], p["ld_q"]), "load")
-    net.admittance("tank", "out", s * p["cout_f"])
-    net.admittance("out", "0", p["gout_s"] + s * p["cout_bottom_f"])
+
+    # output dc block with its bottom plate on outc, then the series resistor to out
+    net.admittance("tank", "outc", s * p["cout_f"])
+    net.admittance("outc", "0", s * p["cout_bottom_f"])
+    resistor("outc", "out", p["rout_ohm"], "load")
+    net.admittance("out", "0", p["gout_s"])
 
     # wiring from the output side back to the input
     net.admittance("gate", "tank", s * p["cgate_tank_f"])

@@ -16,7 +16,8 @@ params = {spiral_cscale = 1.5}
 """
 
 SPARAM = ("sparam tt_shunt_high: idd_ua=426.66, gate_v=0.68268, ls_shunt_ff=1230, ld_shunt_ff=1858.5, "
-          "s11_max_db=-18.921, gain_db={gain}, gain_pad_db=7.9093, k_min=3.6617, k_min_mhz=3108.1")
+          "s11_max_db=-18.921, gain_db={gain}, gain_pad_db=7.9093, k_min=3.6617, k_pad_min=2.8410, "
+          "delta_pad_max=0.99908, k_min_mhz=3108.1, k_pad_mhz=3075.4, delta_pad_mhz=10")
 FUNCTION = "function tt_shunt_high: gain_db=21.649, out_mv=39.743"
 
 

@@ -10,9 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
+from bench import BenchError, vg_net  # noqa: E402
 from extract import application, port_parameters, read_port, transistor_noise  # noqa: E402
 from lna_model import (  # noqa: E402
-    SPOT, Nodal, ParameterError, friis, load_parameters, noise_parameters, responses, two_port, write_touchstone,
+    BOLTZMANN, SPOT, Nodal, ParameterError, amplifier, friis, load_parameters, noise_parameters, responses, two_port,
+    write_touchstone,
 )
 
 # van der Ziel's long-channel correlation of gate and drain noise
@@ -59,6 +61,31 @@ def test_two_port_of_a_unilateral_core():
     assert abs(s[1, 0]) > 1
 
 
+# winding capacitance across lg
+
+def test_winding_capacitance_raises_lg_to_its_effective_inductance():
+    p, temp_k = case("lossless")
+    wound = {**p, "lg_par_f": 0.16e-12}
+    shift = responses(wound, temp_k, SPOT)["zin"] - responses(p, temp_k, SPOT)["zin"]
+
+    # w^2 L C is 0.38605 for 73 nH and 0.16 pF, so w L = 419.685 ohm grows by 1 / (1 - 0.38605)
+    assert shift.real == pytest.approx(0, abs=1e-3)
+    assert shift.imag == pytest.approx(263.898, abs=1e-3)
+
+
+def test_lg_self_resonance_cuts_the_input_off():
+    p, temp_k = case("lossless")
+    wound = {**p, "lg_par_f": 0.16e-12}
+
+    # 73 nH with 0.16 pF resonates at 1472.65 MHz, where lg and its capacitance are an open
+    resonance = 1 / (2 * math.pi * math.sqrt(wound["lg_h"] * wound["lg_par_f"]))
+    assert resonance == pytest.approx(1472.65e6, abs=0.01e6)
+    result = responses(wound, temp_k, resonance)
+    assert abs(result["s11"]) == pytest.approx(1, abs=1e-6)
+    assert abs(result["gain"]) < 1e-6
+    assert abs(responses(p, temp_k, resonance)["gain"]) > 0.1
+
+
 # noise of lg alone
 
 @pytest.mark.parametrize("freq", [915e6, 850e6])
@@ -71,6 +98,32 @@ def test_lg_loss_alone_sets_the_noise_factor(freq):
     expected = 1 + r_lg / p["rs_ohm"] * temp_k / 290
     assert expected == pytest.approx(1.2592, abs=1e-4)
     assert responses(p, temp_k, freq)["factor"] == pytest.approx(expected, rel=0.005)
+
+
+# output series resistor
+
+def open_output(p, temp_k):
+    net, _ = amplifier(p, SPOT, 1 / p["rs_ohm"], load="open")
+    impedance = np.linalg.inv(net.y)[net.node("out"), net.node("out")]
+    return impedance, responses(p, temp_k, SPOT, load="open")["powers"]["load"]
+
+
+def test_rout_is_in_series_with_the_output():
+    p, temp_k = case("lossless")
+    assert p["gout_s"] == 0 and p["cpad_out_f"] == 0
+    impedance, _ = open_output(p, temp_k)
+    with_rout, _ = open_output({**p, "rout_ohm": 20.0}, temp_k)
+    assert with_rout - impedance == pytest.approx(20.0 - p["rout_ohm"], abs=1e-6)
+
+
+def test_rout_noise_at_an_open_output_is_4ktr():
+    # with out open no current flows in rout, so its whole noise voltage appears at out and the
+    # other load noise does not change: 4 k 300.15 K 20 ohm is 3.3152e-19 V^2/Hz
+    p, temp_k = case("lossless")
+    _, load = open_output(p, temp_k)
+    _, with_rout = open_output({**p, "rout_ohm": 20.0}, temp_k)
+    assert with_rout - load == pytest.approx(3.3152e-19, rel=1e-4)
+    assert 4 * BOLTZMANN * temp_k * 20.0 == pytest.approx(3.3152e-19, rel=1e-4)
 
 
 # friis
@@ -94,7 +147,7 @@ def test_friis_needs_a_stage():
 
 def test_case_loads():
     p, temp_k = case("lossless")
-    assert len(p) == 44
+    assert len(p) == 48
     assert temp_k == pytest.approx(300.15)
     assert p["ctot_f"] == 400e-15
 
@@ -220,7 +273,7 @@ PORT_FREQUENCIES = np.linspace(715e6, 1115e6, 17)
 
 def core_matrix(p, freq):
     s = 2j * math.pi * freq
-    net = Nodal(PORTS + PROBES + ["damp"])
+    net = Nodal(PORTS + PROBES + ["damp", "damp2", "outc"])
 
     # input network
     net.admittance("pad", "0", s * p["cpad_core_f"])
@@ -236,14 +289,18 @@ def core_matrix(p, freq):
     net.admittance("src", "0", s * p["csrc_f"])
     net.admittance("src", "damp", 1 / p["rdamp_ohm"])
     net.admittance("damp", "0", s * p["cdamp_f"])
+    net.admittance("src", "damp2", 1 / p["rdamp2_ohm"])
+    net.admittance("damp2", "0", s * p["cdamp2_f"])
 
     # x node, m2, tank and output
     net.admittance("x", "0", p["gx_s"] + s * p["cx_f"])
     net.transconductance("tank", "x", "0", "x", p["gm2_s"])
     net.transconductance("tank", "x", "tank", "0", p["gds2_s"] + s * p["cds2_f"])
     net.admittance("tank", "0", p["gtank_s"] + s * p["ctank_f"])
-    net.admittance("tank", "out", s * p["cout_f"])
-    net.admittance("out", "0", p["gout_s"] + s * p["cout_bottom_f"])
+    net.admittance("tank", "outc", s * p["cout_f"])
+    net.admittance("outc", "0", s * p["cout_bottom_f"])
+    net.admittance("outc", "out", 1 / p["rout_ohm"])
+    net.admittance("out", "0", p["gout_s"])
 
     # wiring back to the input
     net.admittance("gate", "tank", s * p["cgate_tank_f"])
@@ -256,7 +313,7 @@ def write_port_runs(p, folder):
     for freq in PORT_FREQUENCIES:
         net = core_matrix(p, freq)
         held = [net.node(name) for name in PORTS]
-        inner = [net.node(name) for name in PROBES + ["damp"]]
+        inner = [net.node(name) for name in PROBES + ["damp", "damp2", "outc"]]
         y = net.y
         for driven in PORTS:
             ports = np.array([1.0 if port == driven else 0.0 for port in PORTS])
@@ -277,8 +334,8 @@ def test_port_runs_give_back_the_core(tmp_path):
     found = port_parameters(tmp_path)
 
     assert found.keys() == {"cin_f", "cpad_core_f", "cpad_out_f", "cgate_tank_f", "cmb_f", "cgate_f", "ggate_s", "ctot_f", "cgd_f", "gm_s", "gm_delay_s",
-                            "gmb_s", "go1_s", "cds1_f", "csrc_f", "rdamp_ohm", "cdamp_f", "cx_f", "gx_s", "gm2_s",
-                            "gds2_s", "cds2_f", "ctank_f", "gtank_s", "cout_f", "cout_bottom_f", "gout_s"}
+                            "gmb_s", "go1_s", "cds1_f", "csrc_f", "rdamp_ohm", "cdamp_f", "rdamp2_ohm", "cdamp2_f",
+                            "cx_f", "gx_s", "gm2_s", "gds2_s", "cds2_f", "ctank_f", "gtank_s", "cout_f", "cout_bottom_f", "rout_ohm", "gout_s"}
     for name, (value, run) in found.items():
         assert value == pytest.approx(p[name], rel=0.01), name
         assert run.startswith("ports testbench"), name
@@ -355,8 +412,8 @@ def test_transistor_noise_needs_two_source_resistances():
 # application elements from the ports testbench's log
 
 APPLIED = {
-    "lg_h": 40e-9, "lg_loss_ohm": 5.0, "rs_ohm": 50.0, "cpad_f": 120e-15, "ls_h": 4e-9, "ls_loss_ohm": 2.0,
-    "ls_shunt_f": 700e-15, "ld_h": 20e-9, "ld_loss_ohm": 25.0, "ld_shunt_f": 1e-12, "mixer_f": 300e-15,
+    "lg_h": 40e-9, "lg_loss_ohm": 5.0, "lg_par_f": 160e-15, "rs_ohm": 50.0, "cpad_f": 120e-15, "ls_h": 4e-9,
+    "ls_loss_ohm": 2.0, "ls_shunt_f": 700e-15, "ld_h": 20e-9, "ld_loss_ohm": 25.0, "ld_shunt_f": 1e-12, "mixer_f": 300e-15,
     "mixer_ohm": 1500.0,
 }
 
@@ -369,13 +426,15 @@ def printed_log(values, skip=None):
 
 def test_application_elements_come_from_the_log():
     found = application(printed_log(APPLIED))
-    for name in ("lg_h", "rs_ohm", "cpad_f", "ls_h", "ls_shunt_f", "ld_h", "ld_shunt_f", "mixer_f", "mixer_ohm"):
+    for name in ("lg_h", "lg_par_f", "rs_ohm", "cpad_f", "ls_h", "ls_shunt_f", "ld_h", "ld_shunt_f", "mixer_f",
+                 "mixer_ohm"):
         assert found[name][0] == pytest.approx(APPLIED[name], rel=1e-12), name
 
     # q at 915 MHz from the series resistance, worked by hand
     assert found["lg_q"][0] == pytest.approx(45.99292, rel=1e-5)
     assert found["ls_q"][0] == pytest.approx(11.49823, rel=1e-5)
     assert found["ld_q"][0] == pytest.approx(4.599292, rel=1e-5)
+    assert "dc drop" in found["ls_q"][1] and "dc drop" in found["ld_q"][1]
     assert found["q_hz"][0] == 915e6
 
 
@@ -389,3 +448,15 @@ def test_application_element_that_is_not_positive_fails(value):
     log = printed_log(APPLIED).replace(f"mixer_ohm = {APPLIED['mixer_ohm']:.12e}", f"mixer_ohm = {value}")
     with pytest.raises(ParameterError, match="printed mixer_ohm"):
         application(log)
+
+
+# vg's name in the netlist under test
+
+def test_vg_is_named_by_the_netlist():
+    assert vg_net(ROOT / "circuits" / "lna_core.sp") == "xbias.vg"
+    assert vg_net(CASES / "lna_core_flat.sp") == "xbias_vg"
+
+
+def test_netlist_without_the_core_fails():
+    with pytest.raises(BenchError, match="no subcircuit lna_core"):
+        vg_net(CASES / "core_flat.sp")

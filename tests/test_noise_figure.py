@@ -279,6 +279,25 @@ def test_device_rules_follow_nets_not_names(tmp_path):
         assert found[f"share_{name}_pct"] == pytest.approx(100 * power / added, abs=0.05), name
 
 
+def test_device_rules_of_one_name_add_up(tmp_path):
+    (tmp_path / "run").mkdir()
+    contributors = run_ngspice((CASES / "core_flat.sp").read_text(), tmp_path / "run", "contributors.txt")
+    vectors = {name: float(value) ** 2 for name, value in
+               re.findall(r"^(\S+) = (\S+)$", contributors.read_text(), re.M)}
+    input_power, cascode = vectors["onoise.m.xdut.m7"], vectors["onoise.m.xdut.m4"]
+    load = vectors["onoise_r.xdut.r9"] + vectors["onoise_r.xdut.r3"]
+
+    found = figures(core_shares(tmp_path, "core_flat.sp", RULES + ["--device", "load=^r$:xin_tail"]))
+    added = input_power + cascode + load
+    assert found["share_load_pct"] == pytest.approx(100 * load / added, abs=0.05)
+    assert found["share_rest_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_path_groups_of_one_name_fail(divider):
+    groups = ["--group", "pad=rseries", "--group", "pad=rshunt"]
+    failure(run_measure("--shares", divider, "--source", "^rs$", *groups), r"group names must differ")
+
+
 def test_device_rule_matching_nothing_fails(tmp_path):
     rules = RULES + ["--device", "ghost=pch:gate"]
     failure(core_shares(tmp_path, "core_flat.sp", rules), r"device rule ghost matches no device")
