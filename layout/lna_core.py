@@ -552,16 +552,23 @@ def load(d, arr):
     d.box("m3", tank[2], tank_end[1] - 0.25, tank_end[0] + width / 2, tank[3])
     d.via(vdd_end[0], vdd_end[1], "m1", "m2", width=width, height=0.5)
 
-    # Rout left of Cout, its far head the out pin
+    return dict(cout=cout, ctune=ctune, tank=tank, vdd=vdd_end, rdq=rdq["box"])
+
+
+def output_resistor(d, out, cin):
+    """Rout between Cin and Cout, its far head the out pin. It keeps its distance from Cin's
+    plate, which moves with Cex's size, so that the Cex fault cannot join pad and out."""
     model, width, length, count = ROUT
-    x = cout[0] - MIM_PLATE - 1.0 - (1.2 + length)
+    cout = out["cout"]
+    x = cin[2] - MIM_PLATE + 1.4
+    if x + 0.48 > cout[0] - 1.34:
+        raise ValueError("rout meets cout")
     y = (cout[1] + cout[3]) / 2 - width / 2
     pin, plate = generic_resistor(d, x, y, width, length)
     for end in (pin, plate):
         d.stack(end[0], end[1], end[2], end[3], "m1", "m3")
     d.box("m3", plate[0], plate[1], cout[0], plate[3])
-    return dict(cout=cout, ctune=ctune, tank=tank, vdd=vdd_end, rdq=rdq["box"],
-                out=((pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2))
+    return ((pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2)
 
 
 def damper(d, arr, caps, out):
@@ -841,6 +848,7 @@ def draw(path):
     arr = array(d, 0.0, 0.0)
     caps = input_caps(d, arr)
     out = load(d, arr)
+    out["out"] = output_resistor(d, out, caps["cin"])
     cdamp = damper(d, arr, caps, out)
     ring = arr["ring"]
 
