@@ -42,7 +42,14 @@ p1db: layout
 
 CROSSINGS = ff_low_supply_hot ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot \
   tt_shunt_high tt_shunt_low ff_cold_shunt_high ff_cold_shunt_low ss_hot_shunt_high ss_hot_shunt_low
+PACKAGE_CROSSINGS = tt_package_vss300p ss_cold_package_vss300p ff_cold_package_vss300p \
+  tt_package_vss600p ss_cold_package_vss600p ff_cold_package_vss600p tt_package_vss1n tt_package_vdd2n
 CROSSING_BENCHES = sparam noise enable powerdown function model
+
+# the model testbench simulates the core without the package
+NO_PACKAGE_BENCHES = model
+CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(addsuffix :$(corner),$(CROSSING_BENCHES))) \
+  $(foreach corner,$(PACKAGE_CROSSINGS),$(addsuffix :$(corner),$(filter-out $(NO_PACKAGE_BENCHES),$(CROSSING_BENCHES))))
 
 # signoff sim exits 1 on a missed row as well as on a crash, so the loop's status is dropped.
 # the table's generator fails the target for a run that printed no figures
@@ -50,12 +57,13 @@ crossings: layout
 	mkdir -p build
 	: > build/crossings.txt
 	: > build/crossings.log
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	for run in $(CROSSING_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; \
 	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/crossings.log | \
 	    grep "^$$bench $$corner:" >> build/crossings.txt; \
-	done; done; true
+	done; true
 	$(PYTHON) sweeps/crossings_table.py build/crossings.txt doc/crossings.rst \
-	  --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
+	  --corners $(CROSSINGS) $(PACKAGE_CROSSINGS) --benches $(CROSSING_BENCHES) --no-package $(NO_PACKAGE_BENCHES)
 
 plots: layout
 	rm -rf build/plots

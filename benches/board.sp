@@ -17,7 +17,18 @@ rlg lg_mid pad_in {w915*lnom*(1 - w915*w915*lnom*cpar)/40}
 clg rf_in pad_in {cpar}
 .ends board_lg
 
-* mixer input, ac coupled inside the IP so both parts go to ground
+* bond wires and package leads, ideal for the locked corners
+* an inductor of 0 h is a short in every analysis, so vss_chip is ground here, and the crossings
+* give the leads inductance in their own copy of this subcircuit. the mixer, the reference and
+* the enable driver sit on the same die, so the testbenches return them to vss_chip and read
+* every chip voltage against it
+.subckt board_package pad_board pad_chip vdd_board vdd_chip vss_chip
+lpad pad_board pad_chip 0
+lvdd vdd_board vdd_chip 0
+lvss vss_chip 0 0
+.ends board_package
+
+* mixer input, ac coupled inside the IP so both parts go to the chip's vss
 .subckt board_mixer out vss
 cmix out vss 250f
 rmix out vss 2k

@@ -5,26 +5,30 @@
 .include circuits/lna.sp
 
 vdd vdd 0 {vdd}
-xiref iref 0 board_iref
+xiref iref vss_chip board_iref
 
 * enable at 0.5 us, off from 10 us to 12 us for the re-enable
-ven drive 0 PULSE(0 {vdd} 0.5u 1n 1n 9.499u 11.5u)
+ven drive vss_chip PULSE(0 {vdd} 0.5u 1n 1n 9.499u 11.5u)
 xen drive en board_enable
 
 vsig emf 0 dc 0
 xport emf rf_in board_port
-xlg rf_in pad_in board_lg
-xdut pad_in out iref en vdd 0 lna
-xmix out 0 board_mixer
+xlg rf_in pkg_in board_lg
+xpkg pkg_in pad_in vdd vdd_chip vss_chip board_package
+xdut pad_in out iref en vdd_chip vss_chip lna
+xmix out vss_chip board_mixer
 
 .control
 set num_threads=1
-save vdd#branch vdd iref out xdut.xcore.gate
+save vdd#branch vdd vss_chip iref out xdut.xcore.gate
 
 * gear, because trapezoidal integration at a 2 ns step keeps the tanks ringing
 * and the supply current then never settles numerically
 option method=gear
 tran 1n 16u 0 2n
+let iref_chip = v(iref) - v(vss_chip)
+let out_chip = v(out) - v(vss_chip)
+let gate_chip = v(xdut.xcore.gate) - v(vss_chip)
 
 * a meas that fails keeps the old value of its vector, so each starts from a sentinel
 let vdd_avg = 1e99
@@ -42,10 +46,10 @@ let out_avg = 1e99
 meas tran vdd_avg avg v(vdd) from=9u to=10u
 meas tran idd_final avg vdd#branch from=9u to=10u
 meas tran idd_start find vdd#branch at=1.5u
-meas tran iref_avg avg v(iref) from=9u to=10u
-meas tran out_avg avg v(out) from=9u to=10u
-meas tran gate_1us find v(xdut.xcore.gate) at=1u
-meas tran gate_final avg v(xdut.xcore.gate) from=9u to=10u
+meas tran iref_avg avg iref_chip from=9u to=10u
+meas tran out_avg avg out_chip from=9u to=10u
+meas tran gate_1us find gate_chip at=1u
+meas tran gate_final avg gate_chip from=9u to=10u
 
 * re-enable
 meas tran idd_final2 avg vdd#branch from=15u to=16u
@@ -87,6 +91,6 @@ echo "peak_ma = $&peak_ma"
 echo "settle_ns = $&settle_ns"
 
 * waveform for the start-up plot
-wrdata enable_wave.txt vdd#branch v(xdut.xcore.gate)
+wrdata enable_wave.txt vdd#branch gate_chip
 .endc
 .end

@@ -5,15 +5,16 @@
 .include circuits/lna.sp
 
 vdd vdd 0 {vdd}
-ven drive 0 {vdd}
+ven drive vss_chip {vdd}
 xen drive en board_enable
-xiref iref 0 board_iref
+xiref iref vss_chip board_iref
 
 vsig emf 0 dc 0 ac 1
 xport emf rf_in board_port
-xlg rf_in pad_in board_lg
-xdut pad_in out iref en vdd 0 lna
-xmix out 0 board_mixer
+xlg rf_in pkg_in board_lg
+xpkg pkg_in pad_in vdd vdd_chip vss_chip board_package
+xdut pad_in out iref en vdd_chip vss_chip lna
+xmix out vss_chip board_mixer
 
 * test current across rfeed, open in the noise runs. vg is named as extraction flattens it
 ifeed xdut.xcore.xbias_vg xdut.xcore.gate dc 0 ac 0
@@ -32,12 +33,12 @@ if vg_offset > 0.05
 end
 
 * band, and the curve for the datasheet around it
-noise v(out) vsig lin 401 700e6 1100e6 1
+noise v(out,vss_chip) vsig lin 401 700e6 1100e6 1
 setplot noise1
 wrdata noise_band.dat inoise_spectrum onoise_spectrum
 
 * contributors
-noise v(out) vsig lin 1 915e6 915e6 1
+noise v(out,vss_chip) vsig lin 1 915e6 915e6 1
 print all > noise_parts.txt
 
 * rfeed's body is a behavioural source in the kit, silent in .noise. its noise is added
@@ -49,7 +50,7 @@ ac lin 1 10 10
 let feed_ohm_now = mag(v(xdut.xcore.gate) - v(xdut.xcore.xbias_vg))
 set feed_ohm = $&feed_ohm_now
 ac lin 401 700e6 1100e6
-let feed_z = mag(v(out))
+let feed_z = mag(v(out, vss_chip))
 let feed_ohm = 0*feed_z + $feed_ohm
 wrdata noise_feed.dat feed_z feed_ohm
 .endc

@@ -9,24 +9,26 @@
 .param t_step=40n
 
 vdd vdd 0 {vdd}
-ven drive 0 pulse(0 {vdd} 0.1u 1n 1n 10 20)
+ven drive vss_chip pulse(0 {vdd} 0.1u 1n 1n 10 20)
 xen drive en board_enable
-xiref iref 0 board_iref
+xiref iref vss_chip board_iref
 
 * -40 dbm available is 6.325 mv peak emf, each step 2 db more
 bsig emf 0 v = (time > t_tone) * 6.325e-3 * pow(10, floor((time - t_tone)/t_step)/10) * sin(2*pi*fin*time)
 xport emf rf_in board_port
-xlg rf_in pad_in board_lg
-xdut pad_in out iref en vdd 0 lna
-xmix out 0 board_mixer
+xlg rf_in pkg_in board_lg
+xpkg pkg_in pad_in vdd vdd_chip vss_chip board_package
+xdut pad_in out iref en vdd_chip vss_chip lna
+xmix out vss_chip board_mixer
 
 .control
 set num_threads=1
 * m2's drain is the core's tank port and its source the core's net x
-save rf_in out xdut.tank xdut.xcore.x
+save rf_in out vss_chip xdut.tank xdut.xcore.x
 tran 20p 2.0u 0 20p
 let vds = v(xdut.tank) - v(xdut.xcore.x)
-linearize rf_in out vds
+let out_chip = v(out) - v(vss_chip)
+linearize rf_in out_chip vds
 
 * gain of each step over its last 24 cycles, and m2's peak drain-source voltage over the whole step.
 * each entry starts from a sentinel and is checked afterwards, since a line that fails keeps the old value
@@ -42,7 +44,7 @@ while k < steps
   let inside = (time ge t1) & (time lt t2)
   let c = cos(2*pi*915e6*time)*inside
   let s = sin(2*pi*915e6*time)*inside
-  let a_out = sqrt(mean(v(out)*c)^2 + mean(v(out)*s)^2)
+  let a_out = sqrt(mean(out_chip*c)^2 + mean(out_chip*s)^2)
   let a_in = sqrt(mean(v(rf_in)*c)^2 + mean(v(rf_in)*s)^2)
   let gain[k] = 20*log10(a_out/a_in)
   let whole = (time ge t0) & (time lt t2)

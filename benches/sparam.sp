@@ -5,37 +5,52 @@
 .include circuits/lna.sp
 
 vdd vdd 0 {vdd}
-ven drive 0 {vdd}
-xen drive en board_enable
 
 * amplifier into the mixer load
 vsig emf 0 dc 0 ac 1
 xport emf rf_in board_port
-xlg rf_in pad_in board_lg
-xiref iref 0 board_iref
-xdut pad_in out iref en vdd 0 lna
-xmix out 0 board_mixer
+xlg rf_in pkg_in board_lg
+xpkg pkg_in pad_in vdd vdd_chip vss_chip board_package
+ven drive vss_chip {vdd}
+xen drive en board_enable
+xiref iref vss_chip board_iref
+xdut pad_in out iref en vdd_chip vss_chip lna
+xmix out vss_chip board_mixer
 
 * second copy as a two-port from rf_in, port 2 in place of the mixer
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
-xlg2 p1 pad2 board_lg
-xiref2 iref2 0 board_iref
-xdut2 pad2 p2 iref2 en vdd 0 lna
+vp2 p2 vss_chip2 dc 0 ac 0 portnum 2 z0 50
+xlg2 p1 pkg_in2 board_lg
+xpkg2 pkg_in2 pad_in2 vdd vdd_chip2 vss_chip2 board_package
+ven2 drive2 vss_chip2 {vdd}
+xen2 drive2 en2 board_enable
+xiref2 iref2 vss_chip2 board_iref
+xdut2 pad_in2 p2 iref2 en2 vdd_chip2 vss_chip2 lna
 
-* third copy as a two-port from pad_in, the ip alone
+* third copy as a two-port from the package pin, the ip alone
 vp3 p3 0 dc 0 ac 0 portnum 3 z0 50
-vp4 p4 0 dc 0 ac 0 portnum 4 z0 50
-xiref3 iref3 0 board_iref
-xdut3 p3 p4 iref3 en vdd 0 lna
+vp4 p4 vss_chip3 dc 0 ac 0 portnum 4 z0 50
+xpkg3 p3 pad_in3 vdd vdd_chip3 vss_chip3 board_package
+ven3 drive3 vss_chip3 {vdd}
+xen3 drive3 en3 board_enable
+xiref3 iref3 vss_chip3 board_iref
+xdut3 pad_in3 p4 iref3 en3 vdd_chip3 vss_chip3 lna
 
 .control
 set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6/3
-let gate_v = v(xdut.xcore.gate)
+let gate_v = v(xdut.xcore.gate, vss_chip)
 echo "idd_ua = $&idd_ua"
 echo "gate_v = $&gate_v"
+
+* package inductance as simulated
+let pkg_pad_nh = 1e9*@l.xpkg.lpad[inductance]
+let pkg_vdd_nh = 1e9*@l.xpkg.lvdd[inductance]
+let pkg_vss_nh = 1e9*@l.xpkg.lvss[inductance]
+echo "pkg_pad_nh = $&pkg_pad_nh"
+echo "pkg_vdd_nh = $&pkg_vdd_nh"
+echo "pkg_vss_nh = $&pkg_vss_nh"
 
 * spiral shunt capacitance as simulated, both ends
 let ls_shunt_ff = 1e15*(@c.xdut.xls.ca[capacitance] + @c.xdut.xls.cb[capacitance])
@@ -44,8 +59,8 @@ echo "ls_shunt_ff = $&ls_shunt_ff"
 echo "ld_shunt_ff = $&ld_shunt_ff"
 
 * spiral series resistance at this corner's metal and temperature, from the dc drop
-let ls_loss_ohm = abs(v(xdut.xls.mid)/i(l.xdut.xls.lcoil))
-let ld_loss_ohm = abs((v(xdut.xld.mid) - v(vdd))/i(l.xdut.xld.lcoil))
+let ls_loss_ohm = abs(v(xdut.xls.mid, vss_chip)/i(l.xdut.xls.lcoil))
+let ld_loss_ohm = abs(v(xdut.xld.mid, vdd_chip)/i(l.xdut.xld.lcoil))
 echo "ls_loss_ohm = $&ls_loss_ohm"
 echo "ld_loss_ohm = $&ld_loss_ohm"
 
@@ -59,9 +74,9 @@ let gain_pad_db = 1e99
 
 let s11_db = db(2*v(rf_in) - 1)
 meas ac s11_max_db max s11_db from=902e6 to=928e6
-let gain = db(v(out)/v(rf_in))
+let gain = db(v(out, vss_chip)/v(rf_in))
 meas ac gain_db find gain at=915e6
-let gain_pad = db(v(out)/v(pad_in))
+let gain_pad = db(v(out, vss_chip)/v(pad_in, vss_chip))
 meas ac gain_pad_db find gain_pad at=915e6
 wrdata sparam_wide.dat s11_db gain
 

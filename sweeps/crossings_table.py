@@ -12,6 +12,12 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?(nan|inf)", re.
 # share of the estimate that a simulated shunt capacitance may miss by
 SHUNT_TOLERANCE = 1e-3
 
+# package inductances of a corner in henry, and the sparam testbench's figures of them in nH.
+# a simulated inductance may miss its corner's by the tolerance's share or by PACKAGE_FLOOR_NH
+PACKAGE = {"pkg_pad": "pkg_pad_nh", "pkg_vdd": "pkg_vdd_nh", "pkg_vss": "pkg_vss_nh"}
+PACKAGE_TOLERANCE = 1e-3
+PACKAGE_FLOOR_NH = 1e-6
+
 
 class TableError(Exception):
     pass
@@ -116,19 +122,52 @@ def judge(row, printed, as_printed):
     return "met"
 
 
+def package_nh(corner):
+    """{param: inductance in nH} of a corner that sets any package inductance, else {}."""
+    params = corner.get("params", {})
+    if not any(name in params for name in PACKAGE):
+        return {}
+    return {name: None if name not in params else 1e9 * params[name] for name in PACKAGE}
+
+
+def has_package(corner):
+    return any(package_nh(corner).values())
+
+
 def row_applies(row, corner, base):
     if "samples" in row:
         return False
     return "corners" not in row or bool(base & set(row["corners"]))
 
 
-def results(corners, benches, rows, bench_settings, lines, estimates):
+def not_run_reason(bench):
+    return f"the {bench} testbench simulates the core without the package"
+
+
+def results(corners, benches, rows, bench_settings, lines, estimates, no_package=()):
     """One entry a judged row: corner, bench, row, figure, limit, result."""
     entries = []
     for corner in corners:
         base = {other["name"] for other in corner["locked"]}
         for bench in benches:
             figures = lines.get((bench, corner["name"]))
+
+            # a testbench without the package is left out of the package crossings, and its
+            # rows say so, since a figure without the package would pass for one with it
+            if bench in no_package and has_package(corner):
+                if figures is not None:
+                    entries.append((corner["name"], bench, "", "", "", "failed: run at a package crossing"))
+                    continue
+                owned = [row for row in rows if row["figure"].partition(".")[0] == bench
+                         and row_applies(row, corner, base)]
+                for row in owned:
+                    limit = limit_text(row, row.get("unit", ""))
+                    entries.append((corner["name"], bench, row["name"], "", limit,
+                                    f"not run: {not_run_reason(bench)}"))
+                if not owned:
+                    entries.append((corner["name"], bench, "", "", "", f"not run: {not_run_reason(bench)}"))
+                continue
+
             if figures is None:
                 entries.append((corner["name"], bench, "", "", "", "failed: no line printed"))
                 continue
@@ -165,6 +204,23 @@ def results(corners, benches, rows, bench_settings, lines, estimates):
                     applied = abs(float(figures[name]) - target) <= SHUNT_TOLERANCE * target
                     result = "met" if applied else "failed: scale not applied"
                     entries.append((corner["name"], bench, f"{spiral}_shunt", f"{figures[name]} fF", limit, result))
+
+            # so must the package, whose inductances the sparam testbench prints
+            if bench == "sparam":
+                for param, target in package_nh(corner).items():
+                    name = PACKAGE[param]
+                    row = param.removeprefix("pkg_") + "_package"
+                    if target is None:
+                        entries.append((corner["name"], bench, row, "", "", f"failed: {param} not set"))
+                        continue
+                    limit = f"{target:g} nH"
+                    if name not in figures:
+                        entries.append((corner["name"], bench, row, "", limit, "failed: not printed"))
+                        continue
+                    error = abs(float(figures[name]) - target)
+                    applied = error <= max(PACKAGE_TOLERANCE * target, PACKAGE_FLOOR_NH)
+                    result = "met" if applied else "failed: package not applied"
+                    entries.append((corner["name"], bench, row, f"{figures[name]} nH", limit, result))
     return entries
 
 
@@ -183,6 +239,8 @@ def list_table(header, body, widths):
 def result_cell(result):
     if result.startswith("failed: "):
         return "failed, " + literal(result.removeprefix("failed: "))
+    if result.startswith("not run: "):
+        return "not run, since " + result.removeprefix("not run: ")
     return result
 
 
@@ -201,12 +259,40 @@ def worst_cases(rows, entries):
     return list(worst.values())
 
 
-def write_table(path, corners, benches, rows, lines, entries):
-    judged = [entry for entry in entries if entry[2]]
+WORDS = "no one two three four five six seven eight nine ten eleven twelve".split()
+
+
+def count_text(number):
+    return WORDS[number] if number < len(WORDS) else str(number)
+
+
+def package_text(corner):
+    inductances = package_nh(corner)
+    if not any(inductances.values()):
+        return "none"
+    return ", ".join("unset" if value is None else f"{value:g}" for value in inductances.values())
+
+
+def write_table(path, corners, benches, rows, lines, entries, no_package=()):
+    judged = [entry for entry in entries if entry[2] and not entry[5].startswith("not run")]
     met = sum(entry[5].startswith("met") for entry in judged)
     missed = sum(entry[5].startswith("missed") for entry in judged)
     failed = sum(entry[5].startswith("failed") for entry in entries)
-    runs = len(corners) * len(benches)
+    left_out = [(corner["name"], bench) for corner in corners for bench in benches
+                if bench in no_package and has_package(corner)]
+    runs = len(corners) * len(benches) - len(left_out)
+    packaged = sum(map(has_package, corners))
+    shunts = sum("spiral_cscale" in corner.get("params", {}) and corner["params"]["spiral_cscale"] != 1
+                 for corner in corners)
+    others = len(corners) - packaged - shunts
+
+    skipped = ""
+    if left_out:
+        names = sorted({bench for _, bench in left_out})
+        one = len(names) == 1
+        skipped = (f" The {' and '.join(names)} {'testbench simulates' if one else 'testbenches simulate'} "
+                   f"the core without the package, so {'it is' if one else 'they are'} not run at the "
+                   f"package crossings, and {'its' if one else 'their'} rows there are recorded as not run.")
 
     text = [
         f".. generated by {GENERATOR} (make crossings); do not edit",
@@ -216,20 +302,29 @@ def write_table(path, corners, benches, rows, lines, entries):
         "",
         "The crossings run the amplifier at corners that the locked set leaves out, with the core "
         "as Magic extracts it from the drawn layout (signoff/lna.toml names it). "
-        "The first five combine process, supply, temperature and passives in ways that the locked "
-        "corners do not, and the other six scale the shunt capacitance of both spirals (Ls and Ld) "
-        "to 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot. "
-        "Each testbench runs once at each crossing with fixed seeds and no mismatch.",
+        f"The first {count_text(others)} combine process, supply, temperature and passives in ways that the locked "
+        f"corners do not, the next {count_text(shunts)} scale the shunt capacitance of both spirals (Ls and Ld) "
+        "to 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot, "
+        f"and the last {count_text(packaged)} give the package inductance in series with pad_in, vdd and vss. "
+        "In the locked corners and the other crossings the package is ideal. "
+        "At tt, ss_cold and ff_cold the package has 1 nH at the pad and the supply with 0.3 or 0.6 nH "
+        "in vss, and two more cases at tt raise vss to 1 nH and the supply to 2 nH. "
+        "The mixer load, the reference current and the enable driver are returned to the chip's vss, "
+        "and the outputs are measured against it. "
+        "Each testbench runs once at each crossing with fixed seeds and no mismatch." + skipped,
         "",
         "Every row of the specification whose figure a testbench prints is judged against its limit. "
         "A row limited to some corners is judged at a crossing whose process, supply, temperature "
         "and passives equal those of one of them, and rows under mismatch are not judged. "
         "At a crossing that scales the spirals, the shunt capacitance printed by the sparam "
-        "testbench must equal the scaled estimate, or else the crossing was not simulated. "
+        "testbench must equal the scaled estimate, and at every crossing the package inductances "
+        "that it prints must equal those of the corner, or else the crossing was not simulated. "
         "A missed row is recorded here and does not stop ``make crossings``, "
         "while a testbench that crashes or prints no figures fails it.",
         "",
         f"Of {len(judged)} rows over {runs} testbench runs, {met} are met and {missed} are missed. "
+        + (f"At the package crossings, {len(left_out)} testbench {'run is' if len(left_out) == 1 else 'runs are'} "
+           "left out. " if left_out else "")
         + (f"{failed} checks could not run." if failed else "Every testbench run gave its figures."),
         "",
         "Corners",
@@ -237,11 +332,12 @@ def write_table(path, corners, benches, rows, lines, entries):
         "",
     ]
     text += list_table(
-        ["Corner", "Process", "VDD (V)", "Temperature (C)", "Res and cap", "Shunt scale"],
+        ["Corner", "Process", "VDD (V)", "Temperature (C)", "Res and cap", "Shunt scale",
+         "Package pad, vdd, vss (nH)"],
         [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
           " and ".join(dict.fromkeys(filter(None, (corner.get("res"), corner.get("cap"))))) or "typical",
-          f"{corner.get('params', {}).get('spiral_cscale', 1):g}"] for corner in corners],
-        [24, 10, 10, 14, 12, 10])
+          f"{corner.get('params', {}).get('spiral_cscale', 1):g}", package_text(corner)] for corner in corners],
+        [22, 8, 8, 12, 10, 10, 14])
 
     text += ["Worst cases", "-----------", "",
              "The crossing nearest each row's limit, or furthest past it.", ""]
@@ -251,7 +347,7 @@ def write_table(path, corners, benches, rows, lines, entries):
          for entry in worst_cases(rows, entries)],
         [16, 12, 20, 16, 20, 16])
 
-    misses = [entry for entry in entries if not entry[5].startswith("met")
+    misses = [entry for entry in entries if not entry[5].startswith(("met", "not run"))
               and not entry[5].endswith("(stretch)")]
     text += ["Misses and failures", "-------------------", ""]
     if misses:
@@ -273,7 +369,9 @@ def write_table(path, corners, benches, rows, lines, entries):
     for corner in corners:
         for bench in benches:
             figures = lines.get((bench, corner["name"]))
-            if figures is None:
+            if bench in no_package and has_package(corner) and figures is None:
+                shown = f"not run, since {not_run_reason(bench)}"
+            elif figures is None:
                 shown = "no line printed"
             elif isinstance(figures, str):
                 shown = literal(figures)
@@ -294,6 +392,8 @@ def parse_arguments(argv):
     parser.add_argument("--amplifier", default="circuits/lna.sp", help="netlist with the spirals' cshunt")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--no-package", nargs="+", default=[], metavar="BENCH",
+                        help="testbenches without the package, which are not run at the package crossings")
     return parser.parse_args(argv)
 
 
@@ -313,6 +413,9 @@ def main(argv=None):
         for name in args.benches:
             if name not in bench_settings:
                 raise TableError(f"no bench {name} in {args.config}")
+        for name in args.no_package:
+            if name not in args.benches:
+                raise TableError(f"--no-package names {name}, which is not among --benches")
 
         crossings = []
         for name in args.corners:
@@ -321,8 +424,9 @@ def main(argv=None):
             crossings.append(corner)
 
         lines = read_lines(args.lines)
-        entries = results(crossings, args.benches, rows, bench_settings, lines, shunt_estimates(args.amplifier))
-        misses, failed = write_table(args.output, crossings, args.benches, rows, lines, entries)
+        entries = results(crossings, args.benches, rows, bench_settings, lines, shunt_estimates(args.amplifier),
+                          args.no_package)
+        misses, failed = write_table(args.output, crossings, args.benches, rows, lines, entries, args.no_package)
     except (OSError, TableError) as error:
         print(f"crossings_table: error: {error}", file=sys.stderr)
         return 1

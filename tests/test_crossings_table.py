@@ -16,7 +16,8 @@ params = {spiral_cscale = 1.5}
 """
 
 SPARAM = ("sparam tt_shunt_high: idd_ua=426.66, gate_v=0.68268, ls_shunt_ff=1230, ld_shunt_ff=1858.5, "
-          "s11_max_db=-18.921, gain_db={gain}, gain_pad_db=7.9093, k_min=3.6617, k_min_mhz=3108.1")
+          "s11_max_db=-18.921, gain_db={gain}, gain_pad_db=7.9093, k_min=3.6617, k_pad_min=3.5102, "
+          "delta_pad_max=0.99908, k_min_mhz=3108.1")
 FUNCTION = "function tt_shunt_high: gain_db=21.649, out_mv=39.743"
 
 
@@ -72,4 +73,75 @@ def test_corner_left_out_fails(tmp_path):
     result, table = run_table(tmp_path, FUNCTION, corners=("tt",))
     assert result.returncode == 1
     assert "corner tt_shunt_high of" in result.stderr
+    assert table == ""
+
+
+CASES = ROOT / "tests" / "cases"
+NOT_RUN = "not run, since the model testbench simulates the core without the package"
+
+
+def run_package_table(tmp_path, lines, extra=(), no_package=("model",), strip=None):
+    text = (CASES / lines).read_text() + "".join(line + "\n" for line in extra)
+    if strip is not None:
+        text = text.replace(strip, "")
+    (tmp_path / "crossings.txt").write_text(text)
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(tmp_path / "crossings.txt"), str(tmp_path / "crossings.rst"),
+         "--config", str(CASES / "crossings_package.toml"),
+         "--corners", "tt_shunt_high", "tt_package_vss300p", "--benches", "sparam", "function", "model",
+         "--no-package", *no_package],
+        capture_output=True, text=True, cwd=ROOT, timeout=60,
+    )
+    table = tmp_path / "crossings.rst"
+    return result, table.read_text() if table.exists() else ""
+
+
+def test_package_applied(tmp_path):
+    result, table = run_package_table(tmp_path, "crossings_package.txt")
+    assert result.returncode == 0, result.stderr
+    assert "Every row is met at every crossing." in table
+    assert "     - vss_package\n     - 0.3 nH\n     - 0.3 nH\n     - met\n" in table
+    assert "     - vss_package\n     - 0 nH\n     - 0 nH\n     - met\n" in table
+    assert "     - 1, 1, 0.3\n" in table
+    assert "failed" not in table
+
+
+def test_model_left_out_at_package_crossing(tmp_path):
+    result, table = run_package_table(tmp_path, "crossings_package.txt")
+    assert result.returncode == 0, result.stderr
+    for row in ("model_nf", "ctot"):
+        assert f"   * - tt_package_vss300p\n     - model\n     - {row}\n     -\n" in table
+    assert table.count(f"     - {NOT_RUN}\n") == 3
+    assert "At the package crossings, 1 testbench run is left out." in table
+
+
+def test_unapplied_package_fails(tmp_path):
+    result, table = run_package_table(tmp_path, "crossings_package_unapplied.txt")
+    assert result.returncode == 1
+    assert "     - vss_package\n     - 0 nH\n     - 0.3 nH\n     - failed, ``package not applied``\n" in table
+
+
+def test_unprinted_package_fails(tmp_path):
+    result, table = run_package_table(tmp_path, "crossings_package.txt", strip="pkg_vss_nh=0.3, ")
+    assert result.returncode == 1
+    assert "     - vss_package\n     -\n     - 0.3 nH\n     - failed, ``not printed``\n" in table
+
+
+def test_model_run_at_package_crossing_fails(tmp_path):
+    model = "model tt_package_vss300p: nf_model_db=2.3445, nf_sim_db=2.3537, nf_error_db=0.0092, ctot_ff=405.64"
+    result, table = run_package_table(tmp_path, "crossings_package.txt", extra=[model])
+    assert result.returncode == 1
+    assert "failed, ``run at a package crossing``" in table
+
+
+def test_package_crossing_with_no_line_fails(tmp_path):
+    result, table = run_package_table(tmp_path, "crossings_package.txt", no_package=("sparam",))
+    assert result.returncode == 1
+    assert "failed, ``no line printed``" in table
+
+
+def test_no_package_bench_must_be_run(tmp_path):
+    result, table = run_package_table(tmp_path, "crossings_package.txt", no_package=("oneshot",))
+    assert result.returncode == 1
+    assert "--no-package names oneshot" in result.stderr
     assert table == ""
