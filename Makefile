@@ -43,27 +43,31 @@ p1db: layout
 CROSSINGS = ff_low_supply_hot ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot \
   tt_shunt_high tt_shunt_low ff_cold_shunt_high ff_cold_shunt_low ss_hot_shunt_high ss_hot_shunt_low
 PACKAGE_CROSSINGS = tt_package_vss300p ss_cold_package_vss300p ff_cold_package_vss300p \
-  tt_package_vss600p ss_cold_package_vss600p ff_cold_package_vss600p tt_package_vss1n tt_package_vdd2n
+  tt_package_vss600p ss_cold_package_vss600p ff_cold_package_vss600p tt_package_vss1n tt_package_vdd2n \
+  ff_cold_package_vss900p ff_cold_package_vss1n ff_cold_package_vss700p_vdd300p ff_cold_package_vss800p_vdd300p
 CROSSING_BENCHES = sparam noise enable powerdown function model
 
 # the model testbench simulates the core without the package
 NO_PACKAGE_BENCHES = model
-CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(addsuffix :$(corner),$(CROSSING_BENCHES))) \
-  $(foreach corner,$(PACKAGE_CROSSINGS),$(addsuffix :$(corner),$(filter-out $(NO_PACKAGE_BENCHES),$(CROSSING_BENCHES))))
+.PHONY: $(addprefix crossings-,$(CROSSING_BENCHES))
+crossing_corners = $(CROSSINGS) $(if $(filter $(1),$(NO_PACKAGE_BENCHES)),,$(PACKAGE_CROSSINGS))
 
+# one testbench a target, each in its own run folder, so make -j6 crossings runs them side by side.
 # signoff sim exits 1 on a missed row as well as on a crash, so the loop's status is dropped.
 # the table's generator fails the target for a run that printed no figures
-crossings: layout
-	mkdir -p build
-	: > build/crossings.txt
-	: > build/crossings.log
-	for run in $(CROSSING_RUNS); do \
-	  bench=$${run%%:*}; corner=$${run#*:}; \
-	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/crossings.log | \
-	    grep "^$$bench $$corner:" >> build/crossings.txt; \
-	done; true
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+	cat $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).txt) > build/crossings.txt
 	$(PYTHON) sweeps/crossings_table.py build/crossings.txt doc/crossings.rst \
 	  --corners $(CROSSINGS) $(PACKAGE_CROSSINGS) --benches $(CROSSING_BENCHES) --no-package $(NO_PACKAGE_BENCHES)
+
+$(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%: layout
+	mkdir -p build/crossings
+	: > build/crossings/$*.txt
+	: > build/crossings/$*.log
+	for corner in $(call crossing_corners,$*); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $* --corner $$corner --samples 0 -j 1 2>&1 | tee -a build/crossings/$*.log | \
+	    grep "^$* $$corner:" >> build/crossings/$*.txt; \
+	done; true
 
 plots: layout
 	rm -rf build/plots

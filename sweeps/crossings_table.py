@@ -72,8 +72,12 @@ def shunt_estimates(path):
     return estimates
 
 
-def read_lines(path):
-    """{(bench, corner): figures, or the run's message when it printed none}."""
+def read_lines(path, root):
+    """{(bench, corner): figures, or the run's message when it printed none}.
+
+    A message names its run folder, and an absolute path there would name the machine
+    that made the table, so paths under root are given relative to it.
+    """
     lines = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         match = re.match(r"(\S+) (\S+): (.*)$", line)
@@ -90,7 +94,7 @@ def read_lines(path):
                 figures = text
                 break
             figures[name] = value
-        lines[bench, corner] = figures
+        lines[bench, corner] = relative(figures, root) if isinstance(figures, str) else figures
     return lines
 
 
@@ -224,6 +228,11 @@ def results(corners, benches, rows, bench_settings, lines, estimates, no_package
     return entries
 
 
+def relative(text, root):
+    """A run's message with the project's own folder left out of its paths."""
+    return re.sub(re.escape(str(root).rstrip("/")) + r"/", "", text)
+
+
 def literal(text):
     return "``" + text.replace("`", "'") + "``" if text else ""
 
@@ -308,7 +317,9 @@ def write_table(path, corners, benches, rows, lines, entries, no_package=()):
         f"and the last {count_text(packaged)} give the package inductance in series with pad_in, vdd and vss. "
         "In the locked corners and the other crossings the package is ideal. "
         "At tt, ss_cold and ff_cold the package has 1 nH at the pad and the supply with 0.3 or 0.6 nH "
-        "in vss, and two more cases at tt raise vss to 1 nH and the supply to 2 nH. "
+        "in vss, two more cases at tt raise vss to 1 nH and the supply to 2 nH, and four at ff_cold, "
+        "the corner with the least margin, bracket the ground inductance at which K from pad_in "
+        "falls to 1, with 1 nH and with 0.3 nH in vdd. The last of each pair is expected to miss. "
         "The mixer load, the reference current and the enable driver are returned to the chip's vss, "
         "and the outputs are measured against it. "
         "Each testbench runs once at each crossing with fixed seeds and no mismatch." + skipped,
@@ -423,7 +434,7 @@ def main(argv=None):
             corner["locked"] = [other for other in locked if settings(other) == settings(corner)]
             crossings.append(corner)
 
-        lines = read_lines(args.lines)
+        lines = read_lines(args.lines, Path.cwd())
         entries = results(crossings, args.benches, rows, bench_settings, lines, shunt_estimates(args.amplifier),
                           args.no_package)
         misses, failed = write_table(args.output, crossings, args.benches, rows, lines, entries, args.no_package)

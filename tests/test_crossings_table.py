@@ -56,6 +56,15 @@ def test_crash_fails(tmp_path):
     assert "failed, ``ngspice: ERROR: fatal error in ngspice, exit(1); see run.log``" in table
 
 
+def test_run_folder_cited_from_the_project(tmp_path):
+    crash = (f"sparam tt_shunt_high: model bench: error: ngspice failed, see {ROOT}/build/run/model_ports.log; "
+             "see /elsewhere/run.log")
+    result, table = run_table(tmp_path, crash, FUNCTION)
+    assert result.returncode == 1
+    assert "see build/run/model_ports.log; see /elsewhere/run.log``" in table
+    assert str(ROOT) not in table
+
+
 def test_missing_line_fails(tmp_path):
     result, table = run_table(tmp_path, SPARAM.format(gain=21.677))
     assert result.returncode == 1
