@@ -1,9 +1,10 @@
 .subckt lna_decap vdd vss
 
 * damping resistor, 2 ohm
-* sets the q of the decoupling against the bond wires: with 1 nh in vdd and 0.6 nh in vss a
-* lossless 100 pf rings near 400 mhz and takes k from the pad to 0.2 at ff_cold, while 1.5 to
-* 3 ohm keeps it above 1.8 (bench with the package, extracted core)
+* sets the q of the decoupling against the bond wires. with 1 nh in vdd and 0.6 nh in vss a
+* nearly lossless 100 pf rings near 400 mhz and takes k from the pad to 0.2 at ff_cold, while
+* 2 to 3 ohm keeps it above 1.8 (ideal capacitors beside the extracted core). the contacts add
+* about 0.2 ohm and the mos channel about 0.4 ohm that no simulation sees
 * one sheet along the dec bus, 110 um wide, with four columns of contacts in each head
 xrdec vdd dec sky130_fd_pr__res_generic_po w=110 l=4.5
 

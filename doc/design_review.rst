@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was read against the specification with concrete cases worked through it by hand, and only faults that could be shown were recorded. The first cut was then read as at a design review, from its netlists, its waveforms and its noise shares, and the revised plan for the drawn core was read against it (DR-11 to DR-21). Every finding below changed the design or its testbenches, and each names the run that covers it. Results are from the extracted core, from ``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` at the five locked corners and 30 mismatch samples, unless another run is named. High means a locked row failed at typical or at most corners as planned, medium that a row failed at one corner, under mismatch or after drawing, or that a budget was wrong.
+The plan was read against the specification with concrete cases worked through it by hand, and only faults that could be shown were recorded (DR-1 to DR-8). The first cut was then read as at a design review, from its netlists, its waveforms and its noise shares, and the revised plan for the drawn core was read against it (DR-11 to DR-21). The signed-off drawn core and the model were read and rerun with a real board inductor, a package and lossy spirals (DR-22 to DR-36), and the plan was finally read against its budgets (DR-37 to DR-39). Each finding names the run that covers it. Findings whose fix belongs to work not yet built are marked open, with the test or run that will cover them.
+
+Results are from the extracted core, from ``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` at the five locked corners and 30 mismatch samples, unless another run is named, and crossing figures from ``make crossings`` (doc/crossings.rst). Both runs were made on the circuit with the real board inductor, the lossy spirals, the two-section src damper, the output resistor and the supply decoupling. High means a locked row failed at typical or at most corners as planned, medium that a row failed at one corner, under mismatch or after drawing, or that a budget was wrong, and low that a figure or a statement was wrong without a row failing.
 
 .. list-table::
    :header-rows: 1
@@ -18,55 +20,55 @@ The plan was read against the specification with concrete cases worked through i
      - Start-up missed 2% at 1 us (about 1.2 us at ss_cold), because the 10 uA reference must first deliver 4 to 5 pC and the gate then trails vg through Rfeed for several time constants.
      - A static CMOS one-shot (res_high_po and MIM) bypasses Rfeed with a transmission gate, for 485 ns at tt and 355 to 650 ns over the corners on the extracted core (oneshot testbench). vcas is left to the reference. The timing capacitors are emptied in power-down. The first cut's open-loop vg precharge was later replaced (DR-11).
      - enable testbench, startup row at every corner. Re-enable after a 2 us disable (reenable_error_pct) at every corner. Curves in doc/img/startup.png (make plots).
-     - Met. Worst 0.31% at ss_hot. Re-enable 0.24% at tt, worst 0.27% at ss_hot.
+     - Met. 0.25% at tt, worst 0.32% at ss_hot, and 0.32% at the crossings (ss_hot_shunt_high). Re-enable 0.23% at tt, worst 0.28% at ss_hot.
    * - DR-2
      - medium
      - Rfeed at 25 kohm gave about 0.04 of noise factor, three times its budget.
      - Rfeed is 100 kohm of res_xhigh_po, possible because start-up bypasses it. The kit's res_xhigh_po body is silent in .noise, so the noise testbench adds its noise (DR-16 and the failure notes).
      - noise testbench, share_rfeed_pct at every corner.
-     - 1.3% of the added noise at tt, 1.0% at ss_hot.
+     - 1.2% of the added noise at tt, 0.8% at ss_hot, 1.7% at ff_cold.
    * - DR-3
      - high
      - The match left out the 150 fF pad and M1's Miller Cgd, which gave about 34 + j66 ohm and S11 near -4 dB.
-     - The match is designed at pad_in with the pad and Cgd in place. With the spirals' real capacitance (DR-12, DR-13) Ls is 5.14 nH, and on the extracted core Lg is 39.5 nH.
+     - The match is designed at pad_in with the pad and Cgd in place. With the spirals' real capacitance (DR-12, DR-13) Ls is 5.14 nH, and on the extracted core Lg acts as 39.5 nH at 915 MHz.
      - sparam testbench s11 row and noise testbench nf row at every corner, with each contributor's share.
-     - Met. S11 -18.7 dB at tt, worst -16.4 dB at ff_hot. NF 2.33 dB at tt, worst 2.96 dB at ss_hot.
+     - Met. S11 -16.7 dB at tt, worst -14.9 dB at ss_hot. NF 2.48 dB at tt, worst 3.34 dB at ss_hot (DR-35).
    * - DR-4
      - high
      - A 3 GHz self-resonance on Ls made src capacitive above it and drove K below 1 near 3.3 to 4 GHz.
      - The first cut gave each spiral a shunt capacitance that followed its size, and shared M1's source junctions in the middle of each finger pair to keep src light. Its table stated that K's minimum lay at the 10 MHz end, which was wrong (DR-21): at tt the first cut's minimum was 19.0 near 902 MHz. The real spiral capacitance then replaced the estimate (DR-13).
      - sparam testbench stability row, 10 MHz to 6 GHz at every corner, with the frequency of the minimum (k_min_mhz).
-     - Met. K 1.70 at 4.22 GHz at tt, worst 1.49 at 3.98 GHz at ss_cold.
+     - Met. K from rf_in 9.82 at 1.13 GHz at tt, worst 6.78 at 1.12 GHz at ff_cold.
    * - DR-5
      - high
      - Gain taken from the two-port run saw 50 ohm at out instead of the tank, about 8 dB.
-     - Gain and S11 come from an .ac run with the mixer load. Only K comes from the .sp run, on a second copy of the amplifier.
-     - sparam testbench gain row at every corner. The function testbench's transient gain against it at tt.
-     - Met. 25.07 dB (.ac) against 25.07 dB (transient) at tt.
+     - Gain and S11 come from an .ac run with the mixer load. Only K comes from the .sp runs, on further copies of the amplifier.
+     - sparam testbench gain row at every corner. The function testbench's transient gain against it at every corner.
+     - Met. 24.56 dB (.ac) against 24.57 dB (transient) at tt, and within 0.02 dB at every corner.
    * - DR-6
      - medium
      - The mismatch power budget left out the kit's voff term, so the highest of 30 samples reached 1.0 to 1.17 mW at 0.48 mA.
-     - Nominal core current 0.42 mA (mirror ratio 44), MR one 5.5/0.3 finger (1.65 um²).
-     - power_mismatch row, 30 fixed seeds.
-     - Met. 689 to 872 uW.
+     - Nominal core current 0.43 mA (mirror ratio 44), MR one 5.5/0.3 finger (1.65 um²).
+     - power_mismatch row, 30 fixed seeds (enable testbench).
+     - Met. 685 to 843 uW. The extraction cannot see the replica's diffusion stress, which would raise this (DR-22, open).
    * - DR-7
      - medium
      - The MIM spread could push S11 past -10 dB at a band edge with Cex at half of Ctot.
-     - Cex is 45 fF, 9% of Ctot (about 0.49 pF), and Cin is 5.1 pF, 10 x Ctot, so neither spread moves the match much.
-     - s11 row at every corner and under mismatch. make crossings (ss with passives low, ff with them high, ff at 1.62 V, and the spirals' capacitance scaled), run once outside CI.
-     - Met. Worst -16.4 dB at the corners, -18.1 dB under mismatch, -15.3 dB at the crossings (ss_hot with the spirals' capacitance at 0.67 times its estimate, doc/crossings.rst).
+     - Cex is 45 fF, 9% of Ctot (about 0.49 pF with the Miller part), and Cin is 5.1 pF, 10 x Ctot, so neither spread moves the match much.
+     - s11 row at every corner and under mismatch. make crossings (ss with passives low, ff with them high, ff at 1.62 V, and the spirals' capacitance scaled).
+     - Met. Worst -14.9 dB at the corners, -16.1 dB under mismatch, and -13.9 dB at the crossings without the package (ss_hot_shunt_low).
    * - DR-8
      - medium
      - Once the core is drawn, a Cex fault planted only in lna_input.sp would break LVS and move no row.
      - The Cex fault is planted in lna_input.sp and in the layout script alike, with make layout as its build, so LVS still matches. It has two entries: fault_cex_tenth aimed at the s11 row and fault_cex_tenth_ctot aimed at the project's ctot row, which holds the model's Ctot from 385 to 450 fF.
-     - signoff run signoff/lna.toml --only faults. The model testbench (signoff sim signoff/lna.toml model) on a copy with the patch applied, at the five corners.
-     - The model's ctot_ff moves from 405.6 to 363.7 fF at tt (-10%, against the quarter that a larger Cex would give), and from 391.7 to 355.2 fF at ff_hot. fault_cex_tenth_ctot fails the ctot row, so it is caught. fault_cex_tenth is missed, because S11 still holds at every corner (-14.4 dB at tt, -13.5 dB at ff_hot, the model giving -14.5 and -13.5 dB), since Cex is 9% of Ctot at the noise optimum. It stays listed in signoff/pending with its three Cex sizes.
+     - signoff run signoff/lna.toml, faults.
+     - The model's ctot_ff moves from 405.7 to 363.7 fF at tt and from 391.8 to 355.3 fF at ff_hot, so fault_cex_tenth_ctot is caught at every corner. fault_cex_tenth is missed, because S11 still holds at every corner (-12.7 dB at tt, -11.1 dB at ss_hot, -14.9 dB at ff_cold), since Cex is 9% of Ctot at the noise optimum. It stays listed in signoff/pending with its three Cex sizes.
    * - DR-9
      - high
      - The tank fed out with no series capacitor. A mixer input returned to ground through its 2 kohm would draw about 0.88 mA through Ld, taking supply power to about 2.4 mW and power-down current to about 970 uA, while the planned testbench, with the 2 kohm to VDD, hid it.
-     - A 2.9 pF MIM DC block (Cout) sits between the tank and out inside lna_load. Every testbench returns the mixer's 2 kohm and 250 fF to ground.
+     - A 2.9 pF MIM DC block (Cout) sits between the tank and out inside lna_load. Every testbench returns the mixer's 2 kohm and 250 fF to the chip's vss.
      - mixer_dc row of the project's configuration (enable testbench), with the power and powerdown rows on the same fixture.
-     - Met. Under 4e-8 uA at every corner. Power 768 uW at tt, power-down 0.156 uA at ff_hot.
+     - Met. Under 5e-8 uA at every corner, from an average of 1e-10 V or less across the 2 kohm, far below ngspice's default voltage tolerance of 1 uV, so it reads as zero. Power 768 uW at tt, power-down 0.156 uA at ff_hot.
    * - DR-10
      - medium
      - A noise-figure script that forgot to refer the source noise to 290 K would pass the 290 K attenuator test and read 0.5 dB low at ss_hot.
@@ -78,31 +80,31 @@ The plan was read against the specification with concrete cases worked through i
      - The open-loop pfet precharge drove M1's gate to 1.25 V against a final 0.63 V at ff_hot, and the supply peaked at 9.7 mA (5.8 mA at tt).
      - The precharge is referred to the replica. During a window of about 190 ns at tt a 21 kohm resistor feeds vg from VDD while five switched fingers of M1's size sink it, so vg heads for the replica's own level.
      - peak_current row of the project's configuration (enable.peak_ma, 2 mA at most) at every corner, beside the startup row.
-     - Met. 0.64 mA at tt, worst 0.71 mA at ff_cold. Startup worst 0.31% at ss_hot.
+     - Met. 0.64 mA at tt, worst 0.72 mA at ff_cold. At every corner the highest current comes at the disable edge, and the start-up peak is 0.51 mA at tt and at most 0.67 mA (ff_hot), read from the same runs' waveforms.
    * - DR-12
      - medium
      - Ld's shunt capacitance was a tenth of a real spiral's. A met5 spiral of 40 nH with Q 6 carries about 1.4 pF and resonates the tank below the band on its own.
      - Each spiral's geometry, L (modified Wheeler formula of Mohan et al., "Simple accurate expressions for planar spiral inductances"), series R and shunt C (Magic's met5 figures) are stated beside it (make spirals). Ld is 23.95 nH (8 turns of 11 um, 365 um across, 1.24 pF), Ctune 10 x 10 um and Rdq 4.3 kohm.
      - gain and s11 rows at every corner, and make crossings with the shunt capacitance at 1.5 and 0.67 times its estimate.
-     - Met. Gain 25.07 dB at tt, worst 24.41 dB at ff_hot. At the crossings the gain falls to 20.9 dB at ss_hot with 1.5 times the estimate (doc/crossings.rst).
+     - Met. Gain 24.56 dB at tt, worst 22.23 dB at ss_hot. At the crossings the gain falls to 19.2 dB at ss_hot with 1.5 times the estimate.
    * - DR-13
      - high
      - Ls's own capacitance can drive K below 1. With its real 820 fF, Ls (5.14 nH, 4 turns of 22.5 um, 329 um across) self-resonates near 3.5 GHz, and K fell to -0.43 at 3.7 GHz at tt on the schematic.
-     - Cex was lowered to 45 fF so that a smaller Ctot needs less Ls, and a damper (195 ohm res_generic_po in series with a 0.78 pF MIM) loads src. The damper was sized for K of 1.3 at the 1.5 times crossing at ff_cold, and costs 2.6% of the added noise at tt.
-     - stability row at every corner on the extracted core, and make crossings with the spirals' capacitance at 1.5 and 0.67 times its estimate.
-     - Met. K at least 1.49 (ss_cold) at the corners and at least 1.16 at the crossings (ff with passives high at -40 C), and 1.31 at ff_cold with 1.5 times the estimate (doc/crossings.rst).
+     - Cex was lowered to 45 fF so that a smaller Ctot needs less Ls, and a damper loads src. It now has two sections of res_generic_po in series with a MIM, 100 ohm with 0.78 pF for the region above 3 GHz and 300 ohm with 1 pF around Ls's resonance, and costs 5.1% of the added noise at tt (DR-23).
+     - stability rows at every corner on the extracted core, and make crossings with the spirals' capacitance at 1.5 and 0.67 times its estimate.
+     - Met. K from pad_in at least 5.10 at the corners (ff_cold, 2.74 GHz) and 2.33 at ff_cold with 1.5 times the estimate (2.80 GHz).
    * - DR-14
      - medium
      - Cin's bottom plate (metal3) puts about 50 fF on one node, which on the gate is 8% of Ctot and moves the input resonance by about 4%.
      - Cin's top plate is on the gate and its bottom plate on the pad side, which the pad estimate already loads. On the extracted core the match still moved to 862 MHz, and Lg was lowered from 44.4 to 39.5 nH.
      - s11 row on the extracted core at every corner.
-     - Met. -18.7 dB at tt, worst -16.4 dB at ff_hot.
+     - Met. -16.7 dB at tt, worst -14.9 dB at ss_hot.
    * - DR-15
      - medium
      - The noise budget missed at M1 and M2. The first cut's shares at tt were M1 0.31 of noise factor (budget 0.15), M2 0.09 (0.04) and the load 0.14 (0.10), so 0.45 dB was left for extraction.
      - The x node is drawn short, one metal2 plate each side of the replicas joined in metal3, and the shares are read again on the extracted core.
      - nf row and the noise testbench's shares on the extracted core at every corner.
-     - The nf row is met (2.33 dB at tt, 2.96 dB at ss_hot), while the budgets are still missed. At tt M1 is 0.29 of noise factor, M2 0.085 and the load 0.13 (41.9%, 12.3% and 18.9% of the added noise).
+     - The nf row is met (2.48 dB at tt, 3.34 dB at ss_hot), while the budgets are still missed. At tt M1 is 40.3% of the added noise, M2 11.9% and the load 19.5%.
    * - DR-16
      - high
      - The noise testbench could not run on the extracted core. Its Rfeed correction read a node inside the kit's res_xhigh_po instance, and the share groups matched device paths, which a flat extraction renumbers.
@@ -113,31 +115,139 @@ The plan was read against the specification with concrete cases worked through i
      - high
      - Planted circuit faults would crash instead of failing a row, because a testbench rerun under a fault whose build redraws the layout may probe only nets labelled in the top cell.
      - The testbenches that a fault reruns (sparam, powerdown, enable, model) read only ports and the nets labelled in the top cell (gate, vcas, x, xbias_vg). The one-shot's timing moved to its own testbench, which no row reads.
-     - signoff run --only faults on both configurations.
+     - signoff run, faults, on both configurations.
      - No fault crashes. fault_bias_slip (boost switch on enbuf) fails powerdown at every corner, 52 to 90 uA. fault_replica_gate fails lvs. fault_cex_tenth_ctot fails the ctot row, and fault_cex_tenth is missed (DR-8).
    * - DR-18
      - medium
      - Dummies tied to VSS beside an x, tank or src strip would be real nfets in LVS, since only shorted dummies are dropped.
      - Each dummy's gate and outer diffusion go to the net of the strip it shares, and MR and MC have their own islands with shorted dummies.
      - lvs check of signoff/lna_core.toml.
-     - Passes. 96 devices and 8 ports match.
+     - Passes. 116 devices and 8 ports match.
    * - DR-19
      - high
      - The model cannot reach 0.5 dB from gm, Ctot and one γ, since it has no term for M2 or Rfeed and the kit puts much of M1's channel noise at the source side.
-     - The model (model/) solves the whole amplifier as a nodal network. Its core elements come from the extracted core with one port driven at a time and every port held at the applied amplifier's DC level, and M1's and M2's noise from .noise runs of the same netlist from 25 and 100 ohm sources. Each parameter names its run. The kit's nfet_01v8 turns out to carry its channel noise between drain and source, with no induced gate noise, and γ1 fits at 1.65 to 1.85 of gm.
+     - The model (model/) solves the whole amplifier as a nodal network. Its core elements come from the extracted core with one port driven at a time and every port held at the applied amplifier's DC level, and M1's and M2's noise from .noise runs of the same netlist from 25 and 100 ohm sources. Each parameter names its run. The kit's nfet_01v8 turns out to carry its channel noise between drain and source, with no induced gate noise, and γ1 fits at 1.66 to 1.85 of gm.
      - model_nf row (model testbench) at every corner, against the noise testbench's measurement of the same netlist at 50 ohm, which the fit never saw. make crossings.
-     - Met. 0.010 dB at tt, worst 0.015 dB at ff_hot, and at most 0.015 dB at the crossings (make crossings). ctot_ff is 405.6 fF at tt and 363.7 fF with the Cex fault (DR-8).
+     - Met. 0.008 dB at tt, worst 0.012 dB at ff_hot, and at most 0.012 dB at the crossings. ctot_ff is 405.7 fF at tt and 363.7 fF with the Cex fault (DR-8).
    * - DR-20
      - low
      - Large inputs overstress M2. Near the 1 dB compression point the tank swings about 1.7 V around VDD.
      - The p1db testbench prints M2's peak drain-source voltage at each 2 dB step and the largest input at which it stays within 1.95 V, and the datasheet states it.
      - p1db testbench at tt (signoff run signoff/lna.toml, and signoff sim with --schematic).
-     - M2's peak drain-source voltage passes 1.95 V at -18.8 dBm (extracted, -19.0 dBm schematic) and reaches 3.13 V at -2 dBm, while the gain compresses by 1 dB at -7.1 dBm. The datasheet gives -18.8 dBm as the largest input.
+     - M2's peak drain-source voltage passes 1.95 V at -18.3 dBm (extracted, -18.4 dBm schematic) and reaches 3.10 V at -2 dBm, while the gain compresses by 1 dB at -7.1 dBm. Every mode and corner is left to the ratings testbench (DR-30, open).
    * - DR-21
      - low
      - The sparam testbench printed frequency[vecmin(k)], but vecmin returns the smallest value, not its index, so k_min_mhz was wrong.
      - The frequency is taken from an index search on the sample nearest the meas result, and each measure starts from a sentinel that is checked.
      - sparam testbench at every corner.
-     - k_min_mhz reads 3.98 to 4.52 GHz over the corners. DR-4's line is corrected.
+     - k_min_mhz reads 1103 to 1129 MHz over the corners. DR-4's line is corrected.
+   * - DR-22
+     - high
+     - The replica does not see M1's diffusion stress. Magic writes no sa or sb, and MR's three-gate island against M1's 24-gate islands gives M1's average finger 1.30 times MR's current at tt (plain deck), about 1.0 mW for the core.
+     - Open. MR and MC are to get the diffusion environment of the average finger they mirror.
+     - A mirror testbench with the drawn sa and sb read from the layout script, and a project row at 3%.
+     - Open. No testbench sees the effect yet, so the power figures above leave it out.
+   * - DR-23
+     - high
+     - A real 0402 chip inductor for Lg has 0.16 pF across it. With its nominal lowered to 32.7 nH so that it acts as 39.5 nH at 915 MHz, K from rf_in fell to 1.04 at tt and 0.87 at ss_cold, and K from pad_in to 0.77 at ss_cold, near 4.1 GHz, since the capacitance bypasses Lg's series loss that had given K its margin.
+     - Lg in benches/board.sp carries the part's winding capacitance, its nominal chosen for 39.5 nH and Q 40 at 915 MHz. The damper was split into two sections (DR-13) and a 20 ohm res_generic_po (Rout) put between Cout and out, which gives the output port its own loss. The three other tries are in doc/failures.rst. Cost against the first signed-off core: 0.15 dB of noise figure at tt, of which 0.01 dB is the real Lg and the spiral loss.
+     - stability row (K from rf_in), and the project's stability_pad (K from pad_in) and delta_pad rows, at every corner and in the 30 samples. make crossings.
+     - Met. K from rf_in at least 6.78 (ff_cold), from pad_in at least 5.10 (ff_cold) and 7.75 over the samples, abs(Δ) at most 0.99913 (ss_cold, 10 MHz, where the two-port is nearly lossless). At the crossings without the package K from pad_in is at least 2.33 (ff_cold_shunt_high).
+   * - DR-24
+     - high
+     - With 1 nH in vss and vdd and no decoupling on chip, K was -0.08 at 1.75 GHz and S11 -8.6 dB at tt. Lightly damped decoupling resonates with the bond wires, and 20 pF with 1 ohm gave K from pad_in of -0.07 at ff_cold.
+     - lna_decap (78.8 pF of nfet_01v8 gate with 21.4 pF of MIM above it, in series with 2 ohm of res_generic_po) is drawn in the core, which puts the ring with the package near 400 MHz and damps it. Every testbench feeds the amplifier through a package subcircuit, ideal in the locked runs, with the mixer, the reference and the enable driver returned to the chip's vss.
+     - make crossings, twelve package cases at tt, ss_cold and ff_cold with 1 nH at the pad, every row recorded.
+     - With 1 nH in vdd and up to 0.6 nH in vss every row holds: K from pad_in at least 1.84 (ff_cold, 412 MHz), S11 at most -12.7 dB, noise figure 2.51 dB at tt. K from pad_in falls to 1 between 0.9 and 1 nH in vss at ff_cold with 1 nH in vdd (1.02 and 0.85), and between 0.7 and 0.8 nH with 0.3 nH in vdd (1.13 and 0.94). The datasheet states these limits.
+   * - DR-25
+     - medium
+     - The gate carries 70.5 fF to nets other than pad against a 10 fF estimate, 19.6 fF of it from its route through the bias channel, and x metal lies over M1's gate bar.
+     - Open, with the input loop's redraw.
+     - The model's ctot_ff and the extracted gate capacitance before and after, and the nf and stability rows.
+     - Open.
+   * - DR-26
+     - medium
+     - Ctune and Cdamp return through about 30 ohm of a 0.5 um metal1 ring, which no extracted testbench sees.
+     - Open, with the input loop's redraw: own wide returns under 1 ohm.
+     - A hand calculation of each return from the layout script's geometry.
+     - Open.
+   * - DR-27
+     - medium
+     - The spirals kept Q 6 at every corner, while the met5 sheet resistance is 1.26 times typical at the high corner and 1.19 times at 85 C. At ss_hot with that loss the noise figure was 3.17 dB against 2.96 dB.
+     - circuits/spiral.sp draws each spiral's series loss as the kit's res_generic_m5, sized for Q 6 at 27 C and typical metal, so the corner's sheet resistance and the simulator's temperature set it. The sparam testbench prints it from the DC drop across each spiral.
+     - sparam testbench (ls_loss_ohm, ld_loss_ohm) against sizing/spirals.txt, and every row at every corner.
+     - Ls reads 4.92, 4.40, 6.93, 2.98 and 4.69 ohm at tt, ss_cold, ss_hot, ff_cold and ff_hot, and Ld 22.95, 20.68, 32.57, 13.78 and 21.70 ohm, as sizing/spirals.txt computes from the kit's files (Q 4.3 at ss_hot, 9.9 at ff_cold). Every row holds.
+   * - DR-28
+     - medium
+     - The model's acceptance cannot catch a missing contributor: its fit brackets 50 ohm, and the cascade and bad inputs are untested.
+     - Open, with the model's next revision.
+     - The model testbench at a reactive source the fit never used, and the model's tests.
+     - Open.
+   * - DR-29
+     - low
+     - Magic adds the metal4-over-metal3 overlap to every MIM, about 4%, so silicon will tune slightly high.
+     - Open, a datasheet statement with the model's next revision.
+     - None beyond the datasheet line.
+     - Open.
+   * - DR-30
+     - high
+     - The largest safe input is defined only at tt and in high gain, and at 1.98 V several devices exceed 1.95 V with no signal.
+     - Open, with the low-gain mode.
+     - A ratings testbench in every mode and corner.
+     - Open. The p1db testbench gives -18.3 dBm at tt in high gain (DR-20).
+   * - DR-31
+     - high
+     - The switches on the gate node have a rail on their gates and limit the low-gain and power-down ratings.
+     - Open, with the low-gain mode.
+     - The ratings testbench.
+     - Open.
+   * - DR-32
+     - medium
+     - A fixed split of M2 would change the high gain.
+     - Open, with the low-gain mode (twins in antiphase).
+     - sparam and noise rows in both modes.
+     - Open.
+   * - DR-33
+     - medium
+     - Steered current leaks back through the supply.
+     - Open, with the low-gain mode. The 100 pF of decoupling (DR-24) is in.
+     - make crossings with the package in low gain.
+     - Open.
+   * - DR-34
+     - high
+     - Protection capacitance at the pad beyond the 150 fF estimate breaks the match and the noise row (0.5 pF gives S11 of -2.4 dB at tt).
+     - Open, with the protection: bond pad, via stack and diodes within 150 fF from the extraction.
+     - sparam and noise rows with the diodes drawn and extracted.
+     - Open.
+   * - DR-35
+     - high
+     - The noise figure's margin at the hot corners is nearly gone: 3.34 dB at ss_hot against 3.5 dB, and 3.41 dB at the ss_hot crossing with the spirals' capacitance at 1.5 times.
+     - Open, with the bias retune. The noise budget in the architecture plan carries every later change's cost.
+     - nf rows at every corner and at the crossings.
+     - Open. 2.48 dB at tt, 3.34 dB at ss_hot, 3.41 dB at ss_hot_shunt_high. The tt crossings with 1.5 times the spirals' capacitance and with the package read 2.51 to 2.54 dB, past the 2.5 dB stretch row, which gates nothing.
+   * - DR-36
+     - low
+     - doc/crossings.rst did not show the landed circuit, its failure lines carried an absolute path of the machine that made them, and abs(Δ) from pad_in sat at 0.9991 near 10 MHz at every corner without a word on why.
+     - The table is regenerated from the landed core, and its generator gives every run folder relative to the project. The datasheet says that abs(Δ) sits within 0.001 of 1 near 10 MHz, where the pad and the output's DC block are near opens and the two-port is nearly lossless, so that figure is structural and not a margin, and K carries the verdict.
+     - make crossings, and tests/test_crossings_table.py (a run folder under the project is cited from it).
+     - Done. 126 testbench runs at 23 crossings, 401 of 408 rows met. The misses are the two package cases placed past K's limit and five tt crossings past the stretch noise row.
+   * - DR-37
+     - high
+     - The gate's wiring resistance, about 12 to 17 ohm as drawn by hand calculation, is in no testbench, and costs about 0.04 dB of noise figure per ohm at M1's gates.
+     - Open, with the input loop's redraw for 1 ohm or less.
+     - The resistance printed by make layout and a noise testbench with it on the board side of pad_in at every corner.
+     - Open. The extracted noise figures above leave this resistance out.
+   * - DR-38
+     - medium
+     - Seven fingers on the tank leave low gain above 10 dB at the cold corners, since high gain reaches 27.07 dB at ff_cold.
+     - Open, with the low-gain mode.
+     - The low-gain gain row at every corner and in make crossings.
+     - Open. High gain is 27.07 dB at ff_cold and 28.5 dB at ff_cold with 0.3 nH in vdd (make crossings).
+   * - DR-39
+     - medium
+     - The load's noise share is mostly Ld's own loss, so removing the de-Q resistor wins only about 0.05 dB.
+     - Open, with the bias retune.
+     - nf rows at every corner and at the crossings, and the power row.
+     - Open. The load is 23.6% of the added noise at ss_hot.
 
 No limit was eased in any of these fixes.

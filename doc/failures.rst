@@ -137,3 +137,36 @@ Gate noise correlation applied as its conjugate
 -----------------------------------------------
 
 The model summed correlated noise as t^H D t with D holding E[i_g i_d*], which applies the conjugate of the correlation and moves Bopt of an intrinsic M1 to -1.25 w Ctot instead of -0.75 w Ctot. A test of the long-channel noise parameters found it. The sum is now t^T D t*. The kit's noise model has no induced gate noise and delta fits near zero, so the model's figures did not change.
+
+Rollett K of 0.77 from the pad with a real board inductor
+---------------------------------------------------------
+
+Lg was given the 0.16 pF winding capacitance of an 0402 wire-wound part, with its nominal lowered to 32.7 nH so that it still acts as 39.5 nH at 915 MHz, and the spirals the metal5 loss of each corner. On the extracted core K from rf_in then fell to 1.04 at tt, 0.87 at ss_cold and 0.89 at ff_cold near 4.1 GHz, and K from pad_in to 0.97, 0.77 and 0.80 (sparam testbench with a second two-port at the pad). K's margin had come from Lg's series loss above 3 GHz, which the winding capacitance bypasses, and from the pad the amplifier alone was never unconditionally stable. Three changes were tried with a sweep testbench that added the parts beside the extracted core's pins, at tt, ss_cold and ff_cold:
+
+- A stronger single damper (146 ohm with 1.3 pF) raised K from the pad to 1.09 at ss_cold but left 0.84 at ff_cold, for 0.12 dB of noise figure at tt.
+- 20 ohm in series with the output alone gave 4.6 at tt and 1.76 at ff_cold, but -6.4 at ss_cold, where the input's own real part is negative from 3.5 to 6 GHz. Output loss raises K only once the input is lossy.
+- A series RC at the pad (50 ohm, 0.1 pF) held K above 7 but cost 0.4 dB of noise figure and left S11 at -8 dB, and one from gate to src (100 ohm, 0.1 pF) cost 0.55 dB.
+
+The damper was then split into two sections, 100 ohm with 0.78 pF for the region above 3 GHz and 300 ohm with 1 pF for Ls's own resonance, and a 20 ohm res_generic_po (Rout) was put between Cout and out. With one section and Rout, K from the pad was still -6.3 at ff_cold with the spirals' capacitance at 1.5 times its estimate, since Ls then resonates at 2.8 GHz. The noise figure at tt rose from 2.33 to 2.48 dB, of which 0.01 dB comes from the real Lg and the spiral loss.
+
+Decoupling that rings with the bond wires
+-----------------------------------------
+
+With 1 nH at the pad, 0.6 nH in vss and 1 nH in vdd, the core without decoupling gave K from the pad of 0.63 at ss_cold. Lightly damped decoupling made it worse, because it resonates with the bond wires near the band: 20 pF with 1 ohm gave 0.06 at tt and -0.07 at ff_cold, and 40 pF with 0.5 ohm gave -0.08 at ff_cold with S11 at -8.5 dB (sweep testbench with ideal capacitors beside the extracted core). The decoupling is now about 100 pF with a 2 ohm series resistor (Rdec), which puts the resonance near 400 MHz and damps it.
+
+The ring still sets how much ground inductance the IP tolerates. At ff_cold, with 1 nH at the pad, K from the pad falls below 1 with 1 nH in vss and 1 nH in vdd (0.85 at 374 MHz) and with 0.8 nH in vss and 0.3 nH in vdd (0.94 at 513 MHz), since a shorter supply wire moves the ring up towards the band (make crossings). These cases are kept in the crossings as misses, and the datasheet limits the ground inductance to 0.9 nH with 1 nH in vdd and to 0.7 nH with 0.3 nH.
+
+Spiral loss read at 27 C
+------------------------
+
+With the spirals' series loss drawn from the kit's metal5 resistor model, ngspice's ``@r...[resistance]`` reports the value at its nominal temperature of 27 C, not at the corner's, so the model's ports testbench would have read 4.92 ohm for Ls at ss_hot against the 6.93 ohm simulated. Both the sparam and the ports testbench now take each spiral's resistance from the DC drop across it. The kit gives the resistor tref = 30, which ngspice drops with a warning, so the temperature coefficients act from 27 C, and sizing/spirals.py computes the corner values the same way.
+
+Single damper fit past 2% at ss_hot
+-----------------------------------
+
+With the second damper section, one series RC fitted to the src admittance from 715 to 1115 MHz missed by 2.1% at ss_hot, past the model's 2% check. The model now fits both sections, with a worst error near 2e-5.
+
+Output resistor joined to the pad under the Cex fault
+-----------------------------------------------------
+
+Rout was first drawn at a fixed distance from Cout. The Cex fault moves Cin 3.15 um towards Cout, onto Rout's far head, so under that patch pad and out were one net, the fault runs could not be extracted and both Cex faults failed as crashes. Rout is now placed from Cin's plate, 1.34 um clear of its capm edge, whatever Cex's size.

@@ -3,23 +3,26 @@
 mudlark-listen is a 902 to 928 MHz low-noise amplifier hard IP for a sub-GHz IoT receiver on SKY130 at 1.8 V, an inductively degenerated cascode whose added MIM gate-source capacitor gives a simultaneous noise and power match from under 1.1 mW.
 
 ```
-  50 ohm port            chip pad                                          vdd
-  rf_in --Lg 39.5 nH (board)-- pad_in --Cin 5.1 pF-- gate --+               |
+  50 ohm port          chip pad                                          vdd
+  rf_in --Lg (0402 part, 39.5 nH at 915 MHz)-- pad_in --Cin 5.1 pF-- gate --+               |
                                  |                           |    Ld 23.95 nH || Rdq 4.3 kohm || Ctune
                             Cpad 150 fF         Cex 45 fF  +-+               |
-                                                           | M1 --- x --- M2 +-- tank --Cout 2.9 pF-- out --> mixer
-                                                           +- src            |                              (250 fF, 2 kohm)
+                                                           | M1 --- x --- M2 +-- tank --Cout 2.9 pF--Rout 20 ohm-- out --> mixer
+                                                           +- src            |                                     (250 fF, 2 kohm)
                                                               |  \           vcas
-                                                      Ls 5.14 nH  Rdamp 195 ohm + Cdamp 0.78 pF
-                                                              |   |
-                                                             vss vss
+                                                      Ls 5.14 nH  Rdamp 100 ohm + Cdamp 0.78 pF
+                                                              |   Rdamp2 300 ohm + Cdamp2 1 pF
+                                                             vss
   bias: iref (10 uA) -> Rshift, MC cascode and MR replica -> vg --Rfeed 100 kohm-- gate
         en -> buffer -> power-down switches, start-up one-shot (Rfeed bypass, replica-referred boost of vg)
+  supply: vdd --Rdec 2 ohm-- 100 pF (MOS and MIM) -- vss
 ```
 
-M1 is 44 fingers of 5.5/0.3 um at 10 uA each, mirrored from a one-finger replica (MR), and M2 is 44 fingers of 3/0.15 um. The off-chip Lg and the 50 ohm source see a real input of 50 ohm at 915 MHz, set by gm·Ls/Ctot with Ctot about 0.49 pF (Cgs, Miller Cgd and Cex). Cex is kept at 9% of Ctot, because a larger Ctot needs a larger Ls, whose own capacitance brings more noise from M1 and less stability. Both spirals are met5 (Ls 4 turns of 22.5 um, 329 um across, Ld 8 turns of 11 um, 365 um across, from `make spirals`), each with Q 6 and its shunt capacitance from Magic's met5 figures. Ls self-resonates near 3.5 GHz, and the damper on src keeps the gate's real part positive above that. The tank drives the mixer through an on-chip DC block, so a mixer input returned to ground draws no current.
+M1 is 44 fingers of 5.5/0.3 um at 10 uA each, mirrored from a one-finger replica (MR), and M2 is 44 fingers of 3/0.15 um. The off-chip Lg and the 50 ohm source see a real input of 50 ohm at 915 MHz, set by gm·Ls/Ctot with Ctot about 0.49 pF (Cgs, Miller Cgd and Cex). Cex is kept at 9% of Ctot, because a larger Ctot needs a larger Ls, whose own capacitance brings more noise from M1 and less stability. Both spirals are met5 (Ls 4 turns of 22.5 um, 329 um across, Ld 8 turns of 11 um, 365 um across, from `make spirals`), each with its shunt capacitance from Magic's met5 figures and its series loss as the kit's metal5 resistor, sized for Q 6 at 27 C and typical metal. The loss then follows the corner's sheet resistance and temperature, so Q is 4.3 at ss_hot and 9.9 at ff_cold. The tank drives the mixer through an on-chip DC block, so a mixer input returned to ground draws no current.
 
-A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench) a 21 kohm resistor feeds vg from VDD while five switched fingers of M1's size sink that current, so vg heads for the replica's own level instead of for VDD. The supply current then peaks at 0.71 mA at ff_cold, and the core current settles within 2% in 360 to 650 ns over the corners (doc/img/startup.png).
+Ls self-resonates near 3.5 GHz, and above that src is capacitive and the gate shows a negative resistance. A two-section damper on src (100 ohm with 0.78 pF for the region above 3 GHz, 300 ohm with 1 pF around the resonance, which falls to 2.8 GHz when the spiral's capacitance is 1.5 times its estimate) keeps the input lossy there, and a 20 ohm resistor between Cout and out gives the output port its own loss. Together they hold Rollett K from pad_in above 5 at every corner, so the IP is unconditionally stable on any lossless board. The core carries 100 pF of supply decoupling, damped by a 2 ohm series resistor so that it does not ring with the bond wires.
+
+A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench) a 21 kohm resistor feeds vg from VDD while five switched fingers of M1's size sink that current, so vg heads for the replica's own level instead of for VDD. The supply current peaks at 0.67 mA during start-up (ff_hot) and at 0.72 mA at the disable edge (ff_cold), and the core current settles within 2% in 360 to 650 ns over the corners (enable testbench, doc/img/startup.png).
 
 ## Results
 
@@ -27,30 +30,40 @@ Every figure below is from the extracted core unless it is marked schematic. The
 
 | row | limit | tt | worst | at | bench |
 |---|---|---|---|---|---|
-| noise figure, 902 to 928 MHz | 3.5 dB max | 2.33 dB | 2.96 dB | ss_hot | noise |
-| gain, rf_in to mixer load, 915 MHz | 16 dB min | 25.1 dB | 24.4 dB | ff_hot | sparam |
-| S11, 902 to 928 MHz | -10 dB max | -18.7 dB | -16.4 dB | ff_hot | sparam |
-| Rollett K, 10 MHz to 6 GHz | 1 min | 1.70 (4.22 GHz) | 1.49 (3.98 GHz) | ss_cold | sparam |
+| noise figure, 902 to 928 MHz | 3.5 dB max | 2.48 dB | 3.34 dB | ss_hot | noise |
+| gain, rf_in to mixer load, 915 MHz | 16 dB min | 24.6 dB | 22.2 dB | ss_hot | sparam |
+| S11, 902 to 928 MHz | -10 dB max | -16.7 dB | -14.9 dB | ss_hot | sparam |
+| Rollett K from rf_in, 10 MHz to 6 GHz | 1 min | 9.82 (1.13 GHz) | 6.78 (1.12 GHz) | ff_cold | sparam |
+| Rollett K from pad_in, 10 MHz to 6 GHz (own row) | 1 min | 8.19 (1.17 GHz) | 5.10 (2.74 GHz) | ff_cold | sparam |
+| abs(Δ) from pad_in, 10 MHz to 6 GHz (own row) | 1 max | 0.9991 (10 MHz) | 0.9991 (10 MHz) | ss_cold | sparam |
 | supply power | 1100 uW max | 768 uW | | tt only | enable |
 | power-down supply current | 2 uA max | 0.001 uA | 0.156 uA | ff_hot | powerdown |
-| core current error 1 us after enable | 2% max | 0.26% | 0.31% | ss_hot | enable |
-| peak supply current in the enable testbench | 2 mA max | 0.64 mA | 0.71 mA | ff_cold | enable |
-| transient gain, whole circuit | 16 dB min | 25.1 dB | 24.4 dB | ff_hot | function |
-| noise figure under mismatch | 3.5 dB max | | 2.41 dB | sample 10 of 30 | noise |
-| gain under mismatch | 16 dB min | | 24.9 dB | sample 21 of 30 | sparam |
-| S11 under mismatch | -10 dB max | | -18.1 dB | sample 1 of 30 | sparam |
-| supply power under mismatch | 1100 uW max | | 872 uW | sample 20 of 30 | enable |
-| DC current into the mixer's 2 kohm | 0.1 uA max | 2.6e-8 uA | 3.5e-8 uA | ss_hot | enable |
-| noise figure at typical (stretch) | 2.5 dB max | 2.33 dB | | tt only | noise |
+| core current error 1 us after enable | 2% max | 0.25% | 0.32% | ss_hot | enable |
+| peak supply current in the enable testbench, at the disable edge (own row) | 2 mA max | 0.64 mA | 0.72 mA | ff_cold | enable |
+| transient gain, whole circuit | 16 dB min | 24.6 dB | 22.2 dB | ss_hot | function |
+| noise figure under mismatch | 3.5 dB max | | 2.63 dB | sample 11 of 30 | noise |
+| gain under mismatch | 16 dB min | | 24.2 dB | sample 11 of 30 | sparam |
+| S11 under mismatch | -10 dB max | | -16.1 dB | sample 11 of 30 | sparam |
+| supply power under mismatch | 1100 uW max | | 843 uW | sample 27 of 30 | enable |
+| DC current into the mixer's 2 kohm (own row) | 0.1 uA max | 2.6e-8 uA | 4.8e-8 uA | ss_hot | enable |
+| noise figure at typical (stretch) | 2.5 dB max | 2.48 dB | | tt only | noise |
 | input 1 dB compression (stretch) | -28 dBm min | -7.1 dBm | | tt only | p1db |
-| model noise figure against .noise, 915 MHz | 0.5 dB max | 0.010 dB | 0.015 dB | ff_hot | model |
-| gate-source capacitance read by the model | 385 to 450 fF | 406 fF | 392 fF | ff_hot | model |
+| model noise figure against .noise, 915 MHz | 0.5 dB max | 0.008 dB | 0.012 dB | ff_hot | model |
+| gate-source capacitance read by the model (own row) | 385 to 450 fF | 406 fF | 392 fF | ff_hot | model |
 
-The peak supply current row is the project's own, since a capless supply regulator must absorb the start-up surge, and so is the ctot row, which holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the noise model, a receiver budget and the area.
+The rows marked as the project's own are not in the specification. The peak supply current row exists because a capless supply regulator must absorb the start-up surge. The ctot row holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The two stability rows from pad_in judge the IP alone: K does not change under a lossless embedding, so K from pad_in is what the IP promises on any board, while the locked row from rf_in also counts the board inductor's loss. abs(Δ) peaks near 10 MHz, where the two-port is almost lossless and abs(Δ) sits within 0.001 of 1. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the board and package figures, the noise model, a receiver budget and the area.
+
+### Board inductor, spiral loss and package
+
+Lg is a real part in every testbench (benches/board.sp): a wire-wound 0402 chip inductor, whose 0.16 pF of winding capacitance self-resonates it near 2.2 GHz, with its nominal lowered to 32.7 nH so that it acts as the tuned 39.5 nH at 915 MHz, and its series loss set for Q 40 there. The model reads its capacitance like the other application elements. The spirals' series loss is the kit's metal5 resistor (circuits/spiral.sp), and the sparam testbench prints it at each corner: Ls reads 4.92 ohm at tt, 4.40 at ss_cold, 6.93 at ss_hot, 2.98 at ff_cold and 4.69 at ff_hot, as sizing/spirals.txt computes from the kit's files.
+
+At the eleven crossings of `make crossings` without the package (process, supply, temperature and passives combined as the locked corners do not, and both spirals' shunt capacitance at 1.5 and 0.67 times its estimate) every row holds, with K from pad_in at least 2.33 (ff_cold with 1.5 times the capacitance, 2.80 GHz), S11 at most -13.9 dB (ss_hot with 0.67 times), and gain at least 19.2 dB and the noise figure at most 3.41 dB (ss_hot with 1.5 times). Only the stretch noise row misses there, at 2.54 dB at tt with 1.5 times the capacitance.
+
+`make crossings` also runs the amplifier with bond wires: 1 nH in series with pad_in, 1 nH in vdd and 0.3 or 0.6 nH in vss (a downbond) at tt, ss_cold and ff_cold, at tt with 1 nH in vss or 2 nH in vdd, and at ff_cold with 0.7 to 1 nH in vss, with the mixer load and the second port returned to the chip's vss. With 1 nH in vdd and up to 0.6 nH in vss every row holds at the three corners, with K from pad_in at least 1.84 (ff_cold, 412 MHz, where the decoupling rings with the bond wires), S11 at most -12.7 dB and the noise figure at most 0.04 dB above the ideal package's. ff_cold has the least margin: K from pad_in falls to 1 between 0.9 and 1 nH in vss with 1 nH in vdd (1.02 and 0.85), and between 0.7 and 0.8 nH with 0.3 nH in vdd (1.13 and 0.94), so the datasheet allows 0.9 and 0.7 nH of ground inductance. The two cases past those limits are the only misses of the 408 rows in doc/crossings.rst, beside the stretch noise row at the tt crossings (2.51 to 2.54 dB against 2.5 dB), which gates nothing. The datasheet's package table gives each case.
 
 ### From schematic to extracted
 
-The schematic figures come from `signoff sim signoff/lna.toml BENCH --corner C --samples 0` on the last schematic before drawing (commit e99705d), with its wire-load estimates and Lg at 44.4 nH. The extracted core moved the input resonance to 862 MHz, and Lg was then lowered to 39.5 nH. The src damper was also enlarged after drawing (195 ohm and 0.78 pF for 145 ohm and 0.52 pF), which accounts for 0.03 dB of the noise figure's move at tt. The worst corner is that of the extracted run.
+The schematic figures come from `signoff sim signoff/lna.toml BENCH --corner C --samples 0` on the last schematic before drawing (commit e99705d), with its wire-load estimates and Lg at 44.4 nH, and the extracted ones from the drawn core as it was first signed off (commit d506b5a), with an ideal Lg and the spirals at Q 6 at every corner. The extracted core moved the input resonance to 862 MHz, and Lg was then lowered to 39.5 nH. The src damper was also enlarged after drawing (195 ohm and 0.78 pF for 145 ohm and 0.52 pF), which accounts for 0.03 dB of the noise figure's move at tt. The worst corner is that of the extracted run.
 
 | figure | corner | schematic (Lg 44.4 nH) | extracted (Lg 39.5 nH) | move |
 |---|---|---|---|---|
@@ -62,7 +75,7 @@ The schematic figures come from `signoff sim signoff/lna.toml BENCH --corner C -
 | S11, band maximum | ff_hot | -19.7 dB | -16.4 dB | +3.3 dB |
 | Rollett K minimum | tt | 6.31 | 1.70 | -4.61 |
 
-With the schematic's own Lg of 44.4 nH, the extracted core gave S11 of -8.9 dB at tt. K fell on the extracted core because the drawn src and gate carry more capacitance than their estimates, which lowers the frequency where src turns capacitive. It stays above 1.48 at every corner. At the eleven crossings of `make crossings` on the extracted core every row holds, with K at least 1.16 (ff with passives high at -40 C) and S11 at most -15.3 dB (doc/crossings.rst).
+With the schematic's own Lg of 44.4 nH, the extracted core gave S11 of -8.9 dB at tt. K fell on the extracted core because the drawn src and gate carry more capacitance than their estimates, which lowers the frequency where src turns capacitive. With the real board inductor and the spirals' corner loss that core's K fell below 1, and the damper's second section, Rout and the decoupling followed (doc/failures.rst). They cost 0.15 dB of noise figure at tt against commit d506b5a, of which 0.01 dB comes from the real Lg and the spiral loss.
 
 ### Noise shares, extracted
 
@@ -70,18 +83,18 @@ Shares of the added noise at 915 MHz from the noise testbench, grouped by the ne
 
 | contributor | tt | ss_hot |
 |---|---|---|
-| M1 | 41.9% | 42.4% |
-| load (Ld, Rdq, mixer) | 18.9% | 19.6% |
-| Lg | 16.8% | 14.6% |
-| M2 | 12.3% | 14.7% |
-| Ls | 6.1% | 5.1% |
-| src damper | 2.6% | 2.4% |
-| Rfeed | 1.3% | 1.0% |
-| rest of the bias | 0.15% | 0.13% |
+| M1 | 40.3% | 38.9% |
+| load (Ld, Rdq, Rout, mixer) | 19.5% | 23.6% |
+| Lg | 15.5% | 12.3% |
+| M2 | 11.9% | 13.4% |
+| Ls | 6.5% | 6.7% |
+| src damper, both sections | 5.1% | 4.2% |
+| Rfeed | 1.2% | 0.8% |
+| rest of the bias | 0.14% | 0.11% |
 
 ### Noise model
 
-The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.010 dB at tt and 0.015 dB at worst (ff_hot), and at tt the model's share of each contributor in the added noise lies within 0.1 point of the testbench's (the model leaves out the rest of the bias, 0.15%). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.04 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
+The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.008 dB at tt and 0.012 dB at worst (ff_hot). The model leaves out the rest of the bias (0.14% of the added noise at tt). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.33 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
 
 ![Gain and S11 over the corners](doc/img/gain_s11.png)
 ![Noise figure over the corners](doc/img/noise_figure.png)
@@ -94,7 +107,7 @@ The curves come from `make plots` on the extracted core, and the noise figure's 
 
 ![lna_core layout](doc/img/lna_core_layout.png)
 
-The drawn core (lna_core) holds every device of lna_input, lna_cascode, lna_load and lna_bias in 16,585 um² (lna_core.area_um2 from `signoff run signoff/lna_core.toml`). Ls, Ld, Lg and the pad stay outside, and src and tank are pins for the spirals. M1's 44 fingers and MR share one row with MR at the centre and dummies at both ends, and M2 and MC share the row above in the same way. Cex sits beside M1, and Cin's bottom plate (metal3) is on the pad side. A VSS tap ring surrounds the core, and every n-well is tied to VDD. `make layout` runs layout/lna_core.py (gdstk), which writes build/gds/lna_core.gds, and `make layout-image` renders the picture above from it with KLayout.
+The drawn core (lna_core) holds every device of lna_input, lna_cascode, lna_load, lna_bias and lna_decap in 30,990 um² (lna_core.area_um2 from `signoff run signoff/lna_core.toml`). Ls, Ld, Lg and the pad stay outside, and src and tank are pins for the spirals. M1's 44 fingers and MR share one row with MR at the centre and dummies at both ends, and M2 and MC share the row above in the same way. Cex sits beside M1, and Cin's bottom plate (metal3) is on the pad side. The decoupling fills the right-hand side, ten rows of MOS fingers with a MIM above them, fed through Rdec from a VDD bar beside the core's VSS spine. A VSS tap ring surrounds the core and the decoupling, and every n-well is tied to VDD. `make layout` runs layout/lna_core.py (gdstk), which writes build/gds/lna_core.gds, and `make layout-image` renders the picture above from it with KLayout.
 
 ## Pins
 
@@ -118,7 +131,7 @@ On a fresh machine with ngspice, the SKY130 PDK under `$PDK_ROOT` and signoff on
 | `make` | installs the pinned Python packages, draws the core and runs the whole circuit in transient at typical (function testbench) |
 | `make test` | installs the packages, runs the pytest tests, draws the core, then runs `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml` whole |
 
-Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of nfet_01v8 that the devices were sized from, `make spirals` the spiral table in sizing/spirals.txt, `make p1db` runs the compression testbench (which also prints M2's peak drain-source voltage at each step), `make model` and `make friis` run the noise model as above, `make plots` remakes the curves above and `make layout-image` the layout picture. `make crossings` runs the sparam, noise, enable, powerdown, function and model testbenches on the extracted core once at the process, supply, temperature and passive crossings that the locked corners leave out, and with both spirals' shunt capacitance at 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot, then writes its table to doc/crossings.rst.
+Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of nfet_01v8 that the devices were sized from, `make spirals` the spiral table in sizing/spirals.txt, `make p1db` runs the compression testbench (which also prints M2's peak drain-source voltage at each step), `make model` and `make friis` run the noise model as above, `make plots` remakes the curves above and `make layout-image` the layout picture. `make crossings` runs the sparam, noise, enable, powerdown, function and model testbenches on the extracted core once at the process, supply, temperature and passive crossings that the locked corners leave out, with both spirals' shunt capacitance at 1.5 and 0.67 times its estimate at tt, ff_cold and ss_hot, and with the package's bond wires, then writes its table to doc/crossings.rst. `make -j6 crossings` runs the six testbenches side by side, each in its own run folder.
 
 ## Sign-off
 
