@@ -79,6 +79,9 @@ Operating conditions
    * - Ground inductance (vss), with 1 nH at the pad
      - 0.9 nH at most with 1 nH in vdd, 0.7 nH at most with 0.3 nH in vdd
      - see Package
+   * - Supply inductance (vdd), with 1 nH at the pad
+     - 0.3 to 2 nH simulated
+     - more supply inductance raises K, see Package
 
 Application circuit
 -------------------
