@@ -9,7 +9,7 @@ rport emf rf_in 50
 * the part's 0.16 pf of winding capacitance self-resonates it near 2.2 ghz, so below that it
 * acts as l/(1 - (f/fsrf)^2). its nominal is chosen for the tuned inductance l at 915 mhz
 * (32.7 nh for 39.5 nh), and its series loss for q 40 there
-.subckt board_lg rf_in pad_in l=39.5n cpar=0.16p
+.subckt board_lg rf_in pad_in l=37.3n cpar=0.16p
 .param w915 = {6.2832*915e6}
 .param lnom = {l/(1 + w915*w915*l*cpar)}
 lg rf_in lg_mid {lnom}

@@ -7,8 +7,8 @@
 xrshift iref vg vss sky130_fd_pr__res_high_po w=0.35 l=40
 * one finger of m2
 xmc vg iref replica vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* one finger of m1, ratio 44
-xmr replica vg vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.3 nf=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
+* two fingers of m1, ratio 44, drain shared between them
+xmr replica vg vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.3 nf=2 ad=0.8 as=1.6 pd=0.58 ps=1.16
 
 * cascode bias filter
 xrcas iref vcas vss sky130_fd_pr__res_high_po w=1 l=30
@@ -68,9 +68,10 @@ xpre_p2 precharge_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=
 * rfeed bypass
 * a transmission gate, because a lone nfet with 0.9 v of gate drive is near cut-off at ss_cold.
 * the pfet at twice the width also halves the step that charge injection leaves on the gate
-* (0.3 mv at tt)
-xbypass_n vg bypass gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbypass_p vg bypass_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* (0.3 mv at tt). both are drawn in fingers of 2 um under the ring beside rfeed, at the gate
+* bus's fed end, so that the gate never enters the bias channel
+xbypass_n vg bypass gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xbypass_p vg bypass_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * start-up boost
 * during the window rboost feeds vg from vdd, and five extra fingers of m1's size sink
@@ -82,7 +83,7 @@ xbypass_p vg bypass_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 a
 xboost_p boost precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 21 kohm, which with the switch's 3.5 kohm gives about 45 ua at the end of the window at tt
 xrboost boost vg vss sky130_fd_pr__res_high_po w=0.35 l=20
-* five fingers of m1's size, so they and mr carry about (10 + 45)/6 ua each during the window
+* five fingers each as wide as mr, so they and mr carry about (10 + 45)/6 ua each during the window
 xsink vg vg sink vss sky130_fd_pr__nfet_01v8 w=27.5 l=0.3 nf=5 ad=4.79 as=4.79 pd=34.74 ps=34.74
 * about 10 mv across it at the 45 ua of the sinks
 xsink_on sink early vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

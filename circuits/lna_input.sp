@@ -10,32 +10,33 @@ xcin4 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * added gate-source cap, 45 ff or 9% of ctot (0.49 pf with cgs and miller cgd).
 * kept small, since a larger ctot needs a larger ls, which brings more capacitance to src
 * and more noise from m1
-xcex gate src sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcex gate src sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 
-* m1, 44 fingers of 5.5/0.3 at 10 ua each: gm/id 19, gm 8.4 ms, cgs 0.33 pf (make gmid)
-* source shared in the middle of each pair to keep src light
-xm1_01 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_02 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_03 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_04 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_05 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_06 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_07 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_08 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_09 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_10 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_11 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_12 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_13 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_14 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_15 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_16 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_17 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_18 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_19 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_20 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_21 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
-xm1_22 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=2 ad=3.19 as=3.19 pd=12.16 ps=1.16
+* m1, 88 fingers of 2.75/0.3 at 5 ua each: gm/id 19, gm 8.4 ms, cgs 0.33 pf (make gmid).
+* fingers of 2.75 um keep the gate poly at 0.42 ohm. source strips on the island edges
+* and between pairs, so 46 src strips and 44 x strips
+xm1_01 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_02 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_03 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_04 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_05 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_06 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_07 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_08 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_09 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_10 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_11 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_12 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_13 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_14 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_15 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_16 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_17 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_18 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_19 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_20 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_21 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
+xm1_22 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21
 
 * src damper, two sections
 * the spiral's own capacitance resonates ls near 3.5 ghz, above which src is capacitive and

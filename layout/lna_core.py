@@ -1,13 +1,17 @@
 import math
+import os
 import sys
+from pathlib import Path
 
 import gdstk
 
 # sizes, as in circuits/
-M1_FINGERS, M1_W, M1_L = 44, 5.5, 0.3
+# m1's fingers are 2.75 um wide, since the gate poly of 88 fingers contacted at both ends is
+# 0.42 ohm against 1.7 ohm for 44 fingers of 5.5 um
+M1_FINGERS, M1_W, M1_L = 88, 2.75, 0.3
 M2_FINGERS, M2_W, M2_L = 44, 3.0, 0.15
 CIN_SIDE, CIN_COUNT = 25.0, 4
-CEX_SIDE = 4.6
+CEX_SIDE = 2.9
 CTUNE_SIDE = 10.0
 CDAMP_W, CDAMP_L = 12.0, 32.0
 COUT_SIDE = 38.0
@@ -52,11 +56,10 @@ BIAS_NFETS = [
     ("bypass_inv_n", 0.42, 0.15, "bypass_b", "bypass", "vss"),
     ("pre_n1", 0.84, 0.15, "precharge_b", "enbuf", "pre_stack"),
     ("pre_n2", 0.84, 0.15, "pre_stack", "early", "vss"),
-    ("bypass_n", 4.0, 0.15, "vg", "bypass", "gate"),
     ("sink_on", 4.0, 0.15, "sink", "early", "vss"),
 ]
 # the boost sink, five fingers of m1's size as one device
-SINK_FINGERS = [(f"sink_{k}", M1_W, M1_L, "vg", "vg", "sink") for k in range(5)]
+SINK_FINGERS = [(f"sink_{k}", 2 * M1_W, M1_L, "vg", "vg", "sink") for k in range(5)]
 BIAS_PFETS = [
     ("inv_en_p", 1.68, 0.15, "enb", "en", "vdd"),
     ("inv_buf_p", 1.68, 0.15, "enbuf", "enb", "vdd"),
@@ -68,7 +71,6 @@ BIAS_PFETS = [
     ("bypass_inv_p", 0.84, 0.15, "bypass_b", "bypass", "vdd"),
     ("pre_p1", 0.84, 0.15, "precharge_b", "enbuf", "vdd"),
     ("pre_p2", 0.84, 0.15, "precharge_b", "early", "vdd"),
-    ("bypass_p", 8.0, 0.15, "vg", "bypass_b", "gate"),
     ("boost_p", 2.0, 0.3, "boost", "precharge_b", "vdd"),
 ]
 
@@ -77,9 +79,9 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "urpm": (79, 20),
-    "polyres": (66, 13),
+    "polyres": (66, 13), "via4": (71, 44), "m5": (72, 20),
 }
-TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
 # cut: size, space, enclosure by the layers around it
 CUTS = {
@@ -88,9 +90,10 @@ CUTS = {
     "via": (0.15, 0.17, 0.085),
     "via2": (0.20, 0.20, 0.085),
     "via3": (0.20, 0.20, 0.09),
+    "via4": (0.80, 0.80, 0.31),
 }
-STACK = ["li", "m1", "m2", "m3", "m4"]
-CUT_ABOVE = {"li": "mcon", "m1": "via", "m2": "via2", "m3": "via3"}
+STACK = ["li", "m1", "m2", "m3", "m4", "m5"]
+CUT_ABOVE = {"li": "mcon", "m1": "via", "m2": "via2", "m3": "via3", "m4": "via4"}
 GRID = 0.005
 
 # device rules
@@ -106,6 +109,19 @@ HEAD = 2.08           # poly resistor head past the body
 MIM_VIA_INSET = 0.2
 MIM_PLATE = 0.2       # metal3 past the capm edge
 
+# input loop
+# m1's gate bars: 0.075 um from the diffusion, the first contact row 0.19 um from it
+BAR_ROWS = 7
+BAR_GAP, BAR_NEAR = 0.075, 0.12
+BAR = BAR_NEAR + 0.08 + BAR_ROWS * 0.17 + (BAR_ROWS - 1) * 0.17
+GATE_BUS = 7.0        # height of the gate bus under m1
+RAIL = 1.5            # width of the rails from the bus to the upper bar
+SRC_LOW, SRC_TOP = 0.32, 1.52   # src bus over m1, kept clear of the lower bar
+X_LOW, X_TOP = 1.85, 2.3         # x plate over m1, kept clear of the upper bar
+X_BRIDGES = 2         # x bridges over the upper bar, each island
+SRC_DROP = 8.0        # src strap from the ring down past Cex to the src pin
+SRC_STRAP = 14.0       # the strap's width, narrow where it crosses the gate bus
+VSS_PLATE = 8.0       # height of the vss plate under the src pin
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -159,6 +175,18 @@ class Drawing:
         half_w = max([width / 2] + [CUTS[CUT_ABOVE[layer]][0] / 2 + CUTS[CUT_ABOVE[layer]][2] for layer in levels[:-1]])
         half_h = max([height / 2] + [CUTS[CUT_ABOVE[layer]][0] / 2 + CUTS[CUT_ABOVE[layer]][2] for layer in levels[:-1]])
         self.stack(x - half_w, y - half_h, x + half_w, y + half_h, low, high)
+
+    def count(self, layer, box):
+        """Shapes of one layer lying wholly inside a box."""
+        number, kind = LAYERS[layer]
+        x0, y0, x1, y1 = box
+        total = 0
+        for polygon in self.cell.polygons:
+            if polygon.layer == number and polygon.datatype == kind:
+                (px0, py0), (px1, py1) = polygon.bounding_box()
+                if px0 >= x0 - 1e-6 and py0 >= y0 - 1e-6 and px1 <= x1 + 1e-6 and py1 <= y1 + 1e-6:
+                    total += 1
+        return total
 
     def write(self, path):
         self.library.write_gds(path)
@@ -357,21 +385,41 @@ def finger_islands(fingers, outer, inner, gate, dummy_net):
     return strips, [dummy_net] + [gate] * fingers + [dummy_net]
 
 
+def wide_bar(d, row, x0, x1, side, high):
+    """A poly bar with BAR_ROWS rows of contacts joining the fingers under it at one end,
+    strapped in every metal from metal1 up to high. Returns the strap's box."""
+    y = row["y1"] + BAR_GAP if side > 0 else row["y0"] - BAR_GAP - BAR
+    d.box("poly", x0, y, x1, y + BAR)
+    first, last = (y + BAR_NEAR, y + BAR - 0.08) if side > 0 else (y + 0.08, y + BAR - BAR_NEAR)
+    d.cuts("licon", x0 + 0.05, first, x1 - 0.05, last)
+    d.box("li", x0, first, x1, last)
+    d.cuts("mcon", x0 + 0.06, first, x1 - 0.06, last)
+    strap = (x0, first - 0.045, x1, last + 0.045)
+    d.stack(*strap, "m1", high)
+    d.box("npc", row["x0"], y - 0.02, row["x1"], y + BAR + 0.02)
+    return strap
+
+
 def array(d, xc, y):
-    """M1 and MR in one row, M2 and MC in the row above, each replica at the centre of its row."""
+    """M1 and MR in one row, M2 and MC in the row above, each replica at the centre of its row.
+    M1's gate bars are fed along their whole length: the lower one from the gate bus under the row,
+    the upper one through rails at both ends. Source and drain leave M1 upwards, src in metal3 to
+    metal5 over the row and x in metal4 bridges across the upper bar."""
     half1, half2 = M1_FINGERS // 2, M2_FINGERS // 2
     m1_islands = [finger_islands(half1, "src", "x", "gate", "src"),
-                  (["vss", "vss", "replica", "replica"], ["vss", "vg", "replica"]),
+                  (["vss", "vss", "replica", "vss", "vss"], ["vss", "vg", "vg", "vss"]),
                   finger_islands(half1, "src", "x", "gate", "src")]
     m2_islands = [finger_islands(half2, "tank", "x", "vcas", "tank"),
                   (["vg", "vg", "replica", "replica"], ["vg", "iref", "replica"]),
                   finger_islands(half2, "tank", "x", "vcas", "tank")]
     lower = mos_row(d, xc - row_width(m1_islands, M1_L) / 2, y, M1_W, M1_L, m1_islands)
-    upper_y = lower["y1"] + 2 * (BAND_GAP + BAND) + 0.5
+    a = lower["y0"]
+    bridge_low = lower["y1"] + BAR_GAP + BAR + 0.28
+    upper_y = bridge_low + 0.8 + 0.5
     upper = mos_row(d, xc - row_width(m2_islands, M2_L) / 2, upper_y, M2_W, M2_L, m2_islands)
-    for row in (lower, upper):
-        band_npc(d, row, 1)
-        band_npc(d, row, -1)
+    b = upper["y0"]
+    band_npc(d, upper, 1)
+    band_npc(d, upper, -1)
 
     # dummies: gate tied to the island's edge strip. LVS drops a dummy only when drain, gate and
     # source are one net, so a gate on vss beside a src or tank strip would stay as a device
@@ -382,103 +430,136 @@ def array(d, xc, y):
             if edge and edge[0][1] == gate[2]:
                 tie_dummy(d, row, gate, edge[0][0], side)
 
-    # gate bars: M1 at both ends, M2 at both ends
     def active_span(row, net, island):
         spans = [(g[0], g[1]) for g in row["gates"] if g[2] == net and g[3] == island]
         return spans[0][0], spans[-1][1]
 
-    straps = {}
-    for row, net in ((lower, "gate"), (upper, "vcas")):
-        for island in (0, 2):
-            x0, x1 = active_span(row, net, island)
-            for side in (1, -1):
-                gate_bar(d, row, x0, x1, side)
-                straps[(net, island, side)] = (x0, x1, band_y(row, side))
+    # m1 gate bars, strapped to metal3 at both ends of every finger
+    bars = {}
+    for island in (0, 2):
+        x0, x1 = active_span(lower, "gate", island)
+        for side in (1, -1):
+            bars[island, side] = wide_bar(d, lower, x0, x1, side, "m3" if side < 0 else "m1")
+    top = bars[0, 1]
+    bottom = bars[0, -1]
 
-    # replica gates: MR from the band below its row, MC from the band above
-    mr = [g for g in lower["gates"] if g[2] == "vg"][0]
-    mc = [g for g in upper["gates"] if g[2] == "iref"][0]
-    mr_x, mr_y = finger_to_band(d, lower, mr, -1)
+    # gate bus under the row, and rails up both ends to the upper bar. the upper bar is strapped in
+    # metal1 alone, since metal2 and metal3 over it added 8 fF from the gate to the x bridges
+    left, right = lower["x0"] - 2.4, lower["x1"] + 2.4
+    bus = (left, bottom[3] - GATE_BUS, right, bottom[3])
+    d.box("m3", *bus)
+    d.stack(bus[0], bus[1], bus[2], bottom[1], "m3", "m4")
+    for x0, island, inner in ((left, 0, (left + 0.2, left + RAIL)), (right - RAIL, 2, (right - RAIL, right - 0.2))):
+        for layer in ("m3", "m4"):
+            d.box(layer, x0, bus[1], x0 + RAIL, top[3])
+        d.cuts("via3", x0 + 0.09, bus[3] + 0.39, x0 + RAIL - 0.09, top[1] - 0.39)
+        d.stack(inner[0], top[1], inner[1], top[3], "m1", "m4")
+        strap = bars[island, 1]
+        d.box("m1", min(inner[0], strap[0]), strap[1], max(inner[1], strap[2]), strap[3])
+
+    # M2's vcas bars at both ends, with connectors at the row ends
+    straps = {}
+    for island in (0, 2):
+        x0, x1 = active_span(upper, "vcas", island)
+        for side in (1, -1):
+            gate_bar(d, upper, x0, x1, side)
+            straps[island, side] = (x0, x1)
+    vcas_left, vcas_right = upper["x0"] - 0.5, upper["x1"] + 0.5
+    for side in (1, -1):
+        yb = band_y(upper, side)
+        if side < 0:
+            d.box("m1", vcas_left - 0.16, yb + 0.02, vcas_right + 0.16, yb + BAND - 0.02)
+        else:
+            d.box("m1", vcas_left - 0.16, yb + 0.02, straps[0, side][1], yb + BAND - 0.02)
+            d.box("m1", straps[2, side][0], yb + 0.02, vcas_right + 0.16, yb + BAND - 0.02)
+        for x in (vcas_left, vcas_right):
+            d.via(x, yb + BAND / 2, "m1", "m2", width=0.32, height=0.32)
+    for x in (vcas_left, vcas_right):
+        d.box("m2", x - 0.16, band_y(upper, -1), x + 0.16, band_y(upper, 1) + BAND)
+
+    # MR's two fingers share one gate pad in the band below
+    mr = [g for g in lower["gates"] if g[2] == "vg"]
+    for gate in mr:
+        finger_to_band(d, lower, gate, -1)
+    mr_y = band_y(lower, -1)
+    d.box("poly", mr[0][0], mr_y, mr[-1][1], mr_y + BAND)
+    mr_x = (mr[0][0] + mr[-1][1]) / 2
     mr_via = gate_pad(d, mr_x, mr_y, side=-1)
+    mc = [g for g in upper["gates"] if g[2] == "iref"][0]
     mc_x, mc_y = finger_to_band(d, upper, mc, 1)
     mc_via = gate_pad(d, mc_x, mc_y, side=1)
 
-    # straps out to the connectors at the row ends
-    def connect(row, net, top_whole):
-        left, right = row["x0"] - 0.5, row["x1"] + 0.5
-        for side in (1, -1):
-            y = band_y(row, side)
-            if side == top_whole:
-                d.box("m1", left - 0.16, y + 0.02, right + 0.16, y + BAND - 0.02)
-            else:
-                d.box("m1", left - 0.16, y + 0.02, straps[(net, 0, side)][1], y + BAND - 0.02)
-                d.box("m1", straps[(net, 2, side)][0], y + 0.02, right + 0.16, y + BAND - 0.02)
-            for x in (left, right):
-                d.via(x, y + BAND / 2, "m1", "m2", width=0.32, height=0.32)
-        for x in (left, right):
-            d.box("m2", x - 0.16, band_y(row, -1), x + 0.16, band_y(row, 1) + BAND)
-        return left, right
-
-    gate_left = connect(lower, "gate", 1)[0]
-    vcas_right = connect(upper, "vcas", -1)[1]
-
     # strips up to their buses
     def strip_vias(row, nets, y0, y1, up_to_m3):
-        for xc, net, island in row["strips"]:
+        for xc_strip, net, island in row["strips"]:
             if net in nets and island != 1:
-                d.box("m2", xc - 0.14, y0, xc + 0.14, y1)
-                d.cuts("via", xc - 0.075, y0 + 0.085, xc + 0.075, y1 - 0.085)
+                d.box("m2", xc_strip - 0.14, y0, xc_strip + 0.14, y1)
+                d.cuts("via", xc_strip - 0.075, y0 + 0.085, xc_strip + 0.075, y1 - 0.085)
                 if up_to_m3:
-                    d.cuts("via2", xc - 0.1, y0 + 0.085, xc + 0.1, y1 - 0.085)
+                    d.cuts("via2", xc_strip - 0.1, y0 + 0.085, xc_strip + 0.1, y1 - 0.085)
 
-    a, b = lower["y0"], upper["y0"]
-    strip_vias(lower, ["src"], a + 0.1, a + 2.6, True)
-    strip_vias(lower, ["x"], a + 2.9, a + M1_W, False)
+    strip_vias(lower, ["src"], a + SRC_LOW, a + SRC_TOP, True)
+    strip_vias(lower, ["x"], a + X_LOW, a + X_TOP, False)
     strip_vias(upper, ["x"], b, b + 1.3, False)
     strip_vias(upper, ["tank"], b + 1.6, b + M2_W, True)
 
-    # x: one plate each side of the replicas, joined in metal3 over them
-    halves = []
+    # src: metal3 to metal5 over the lower part of the row, gathered at the middle into the strap
+    # down to Ls's pin, and in metal5 on to the damper
+    src = (lower["x0"] - 0.3, a + SRC_LOW, lower["x1"] + 0.3, a + SRC_TOP)
+    d.stack(*src, "m3", "m4")
+    d.cuts("via4", src[0] + 0.31, src[1] + 0.19, src[2] - 0.31, src[3] - 0.19)
+    src_m5 = (left, (src[1] + src[3]) / 2 - 0.8, right, (src[1] + src[3]) / 2 + 0.8)
+    d.box("m5", *src_m5)
+
+    # x: a metal2 plate on each island's drains, metal4 bridges over the upper bar into the
+    # plate under M2's sources. the bridges are narrow, since each adds gate to x capacitance
+    bridges = []
     for island in (0, 2):
         xs1 = [s[0] for s in lower["strips"] if s[1] == "x" and s[2] == island]
         xs2 = [s[0] for s in upper["strips"] if s[1] == "x" and s[2] == island]
-        d.box("m2", xs1[0] - 0.14, a + 2.9, xs1[-1] + 0.14, a + M1_W + 0.5)
-        d.box("m2", xs2[0] - 0.14, a + M1_W, xs2[-1] + 0.14, b + 1.3)
-        halves.append((xs2[0] - 0.14, xs2[-1] + 0.14))
-    jumper = (halves[0][1] - 3.0, a + M1_W, halves[1][0] + 3.0, b + 1.3)
-    d.box("m3", *jumper)
-    for x0, x1 in ((jumper[0], halves[0][1]), (halves[1][0], jumper[2])):
-        d.cuts("via2", x0 + 0.085, jumper[1] + 0.085, x1 - 0.085, jumper[3] - 0.085)
+        d.box("m2", xs1[0] - 0.14, a + X_LOW, xs1[-1] + 0.14, a + X_TOP)
+        d.box("m2", xs2[0] - 0.14, bridge_low, xs2[-1] + 0.14, b + 1.3)
+        low, high = max(xs1[0], xs2[0]) + 0.3, min(xs1[-1], xs2[-1]) - 0.3
+        for k in range(X_BRIDGES):
+            bx = low + (k + 0.5) * (high - low) / X_BRIDGES
+            d.stack(bx - 0.4, a + X_LOW, bx + 0.4, a + X_TOP, "m2", "m4")
+            d.stack(bx - 0.4, bridge_low, bx + 0.4, bridge_low + 0.8, "m2", "m4")
+            d.box("m4", bx - 0.4, a + X_LOW, bx + 0.4, bridge_low + 0.8)
+            bridges.append(bx)
+    d.box("m4", bridges[X_BRIDGES - 1] - 0.4, bridge_low, bridges[X_BRIDGES] + 0.4, bridge_low + 0.8)
 
     # replica lines: vg, iref and replica pass the rows beside the replicas
     vg_x, iref_x, replica_x = xc - 0.6, xc - 1.16, xc + 0.59
-    replica_lower = [s[0] for s in lower["strips"] if s[1] == "replica"]
+    replica_lower = [s[0] for s in lower["strips"] if s[1] == "replica"][0]
     replica_upper = [s[0] for s in upper["strips"] if s[1] == "replica"]
     vg_upper = [s[0] for s in upper["strips"] if s[1] == "vg"]
-    for xs, y0, y1 in ((replica_lower, a + 3.0, a + 4.2), (replica_upper, b + 0.1, b + 1.3), (vg_upper, b + 0.1, b + 1.3)):
+    d.box("m2", replica_lower - 0.14, a + X_LOW, replica_x + 0.15, a + X_TOP)
+    d.cuts("via", replica_lower - 0.075, a + X_LOW + 0.085, replica_lower + 0.075, a + X_TOP - 0.085)
+    for xs, y0, y1 in ((replica_upper, b + 0.1, b + 1.3), (vg_upper, b + 0.1, b + 1.3)):
         d.box("m2", xs[0] - 0.14, y0, xs[-1] + 0.14, y1)
         for x in xs:
             d.cuts("via", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
-    d.box("m2", replica_x - 0.15, a + 3.0, replica_x + 0.15, b + 1.3)
+    d.box("m2", replica_x - 0.15, a + X_LOW, replica_x + 0.15, b + 1.3)
     d.box("m2", vg_x - 0.15, mr_via[1] - 0.16, mr_x + 0.16, mr_via[1] + 0.16)
     d.box("m2", iref_x - 0.15, mc_via[1] - 0.16, mc_x + 0.16, mc_via[1] + 0.16)
 
-    # vss of MR: its source strips and the tap column beside them, down to the ring
-    column = lower["columns"][0]
-    vss_strips = [s[0] for s in lower["strips"] if s[1] == "vss"]
-    d.box("m1", column[0] - 0.06, a + 0.1, vss_strips[-1] + 0.13, a + 0.5)
-    d.cuts("mcon", column[0], a + 0.06, column[1], a + M1_W - 0.06)
-
-    # guard ring round both rows
-    ring = (lower["x0"] - 1.3, band_y(lower, -1) - 0.9, lower["x1"] + 1.3, band_y(upper, 1) + BAND + 0.9)
+    # vss of MR: its source strips and the tap columns beside them, down to the ring
+    ring = (lower["x0"] - 2.9, bus[1] - 0.9, lower["x1"] + 2.9, band_y(upper, 1) + BAND + 0.9)
     tap_ring(d, *ring)
-    d.box("m1", column[0] - 0.06, ring[1] + 0.25, column[1] + 0.06, a + M1_W)
+    vss_strips = [s[0] for s in lower["strips"] if s[1] == "vss"]
+    for column in lower["columns"]:
+        near = [x for x in vss_strips if (x - xc) * (column[0] - xc) > 0]
+        d.box("m1", min(near + [column[0]]) - 0.13, a + 0.1, max(near + [column[1]]) + 0.13, a + 0.5)
+        d.cuts("mcon", column[0], a + 0.06, column[1], a + M1_W - 0.06)
+        d.box("m1", column[0] - 0.06, ring[1] + 0.25, column[1] + 0.06, a + M1_W)
     d.box("m2", vg_x - 0.15, ring[1] - 1.0, vg_x + 0.15, b + 1.3)
     d.box("m2", iref_x - 0.15, ring[1] - 1.0, iref_x + 0.15, mc_via[1] + 0.16)
-    d.box("m3", lower["x0"] - 0.3, a + 0.1, lower["x1"] + 0.3, a + 2.6)
     d.box("m3", upper["x0"] - 0.3, b + 1.6, upper["x1"] + 0.3, b + M2_W)
-    return dict(lower=lower, upper=upper, ring=ring, gate=(gate_left, band_y(lower, 1) + BAND / 2),
-                vcas=(vcas_right, band_y(upper, 1) + BAND / 2), vg=(vg_x, ring[1] - 1.0), iref=(iref_x, ring[1] - 1.0))
+    geometry = dict(bars=bars, bus=bus, rail=RAIL, top=top, src=src, src_m5=src_m5, bridges=bridges,
+                    islands=[active_span(lower, "gate", island) for island in (0, 2)])
+    return dict(lower=lower, upper=upper, ring=ring, bus=bus, src=src, src_m5=src_m5,
+                gate=(left + 1.0, (bus[1] + bus[3]) / 2), vcas=(vcas_right, band_y(upper, 1) + BAND / 2),
+                vg=(vg_x, ring[1] - 1.0), iref=(iref_x, ring[1] - 1.0), geometry=geometry)
 
 
 # input capacitors and load
@@ -493,30 +574,27 @@ def join_plates(d, one, other):
 
 
 def input_caps(d, arr):
-    """Cex beside M1 with its bottom plate on src, and Cin on the pad side with its bottom plate on pad."""
-    ring, lower = arr["ring"], arr["lower"]
-    a = lower["y0"]
-    cex = mim(d, ring[0] - 2.0 - CEX_SIDE, a + 2.4 - CEX_SIDE, CEX_SIDE, CEX_SIDE)
-
-    # src: the bus runs over the ring to the Cex plate, doubled in metal4
-    d.box("m3", cex[2], a + 0.1, lower["x0"], a + 2.6)
-    src = (cex[2] + 0.6, a + 0.1, lower["x1"] + 0.3, a + 2.6)
-    d.box("m4", *src)
-    d.cuts("via3", src[0] + 0.09, src[1] + 0.09, src[2] - 0.09, src[3] - 0.09)
-
-    # gate: connector up to metal4, over to the Cex top plate
-    gx, gy = arr["gate"]
-    d.via(gx, gy, "m2", "m4", width=0.5, height=0.5)
-    d.box("m4", cex[0] + 1.0, gy - 0.3, gx + 0.19, gy + 0.3)
-    d.box("m4", cex[0] + 1.0, cex[3] - 1.0, cex[2] - 1.0, gy + 0.3)
+    """Cin left of the ring on the pad side, its top plates feeding the gate bus's end along their
+    whole height. Cex under the ring at M1's middle, its top plate rising to the bus and its bottom
+    plate on the src strap."""
+    ring, bus = arr["ring"], arr["bus"]
+    inset = MIM_VIA_INSET
+    xc = (arr["lower"]["x0"] + arr["lower"]["x1"]) / 2
+    # cex stays left of the src strap, so that its top plate's riser does not run under it
+    cex = mim(d, xc - SRC_STRAP / 2 - 0.5 - CEX_SIDE, ring[1] - 1.2 - CEX_SIDE, CEX_SIDE, CEX_SIDE)
+    d.box("m4", cex[0] + inset - 0.07, cex[1] + inset - 0.07, cex[2] - inset + 0.07, bus[1] + 0.5)
+    middle = (cex[1] + cex[3]) / 2
+    tab = (xc - SRC_STRAP / 2 + 0.3, middle - 0.9, xc - SRC_STRAP / 2 + 1.9, middle + 0.9)
+    d.box("m3", cex[2], tab[1], tab[2], tab[3])
+    d.stack(*tab, "m3", "m5")
 
     # Cin, in two columns on one bottom plate
     gap, rows = 2.0, math.ceil(CIN_COUNT / 2)
     units = {}
     for k in range(CIN_COUNT):
         column, row = divmod(k, rows)
-        x = cex[0] - 2.5 - (column + 1) * CIN_SIDE - column * gap
-        units[column, row] = mim(d, x, cex[1] + row * (CIN_SIDE + gap), CIN_SIDE, CIN_SIDE)
+        x = ring[0] - 2.5 - (column + 1) * CIN_SIDE - column * gap
+        units[column, row] = mim(d, x, bus[1] + row * (CIN_SIDE + gap), CIN_SIDE, CIN_SIDE)
     for (column, row), unit in units.items():
         for other in ((column + 1, row), (column, row + 1)):
             if other in units:
@@ -525,8 +603,13 @@ def input_caps(d, arr):
     plate = (min(u[0] for u in boxes) - MIM_PLATE, min(u[1] for u in boxes) - MIM_PLATE,
              max(u[2] for u in boxes) + MIM_PLATE, max(u[3] for u in boxes) + MIM_PLATE)
     d.box("m3", *plate)
-    d.box("m4", units[0, 0][2] - MIM_VIA_INSET, gy - 0.3, cex[0] + 1.0, gy + 0.3)
-    return dict(cex=cex, cin=plate, src=src, gate_down=(cex[0] + 1.0 + 0.5, cex[1]))
+
+    # gate feed: metal4 down the whole of Cin's right side, then the bus's height into the rail
+    near = [u for (column, row), u in units.items() if column == 0]
+    feed = (near[0][2] - inset, min(u[1] for u in near) + inset, ring[0] + 0.5, max(u[3] for u in near) - inset)
+    d.box("m4", *feed)
+    d.box("m4", feed[2] - 1.0, bus[1], bus[0] + RAIL, bus[3])
+    return dict(cex=cex, tab=tab, cin=plate, feed=feed, units=list(units.values()), gate_down=(feed[0] + 1.0, feed[1]))
 
 
 def load(d, arr):
@@ -572,19 +655,22 @@ def output_resistor(d, out, cin):
 
 
 def damper(d, arr, caps, out):
-    """Rdamp and Rdamp2 one above the other from the end of the src bus. Cdamp sits over Rdamp2
-    and Cdamp2 beyond it, on one bottom plate that returns to vss."""
-    ring, src = arr["ring"], caps["src"]
+    """Rdamp and Rdamp2 one above the other beyond the right rail, their src heads on the src metal5.
+    Cdamp sits over Rdamp2 and Cdamp2 beyond it, on one bottom plate that returns to vss."""
+    ring, src, src_m5 = arr["ring"], arr["src"], arr["src_m5"]
     model, width, length, count = RDAMP
     model, second_width, second_length, count = RDAMP2
     y = (src[1] + src[3]) / 2 - width / 2
     second_y = y + width + 0.6
     x = ring[2] + 2.0
-    d.box("m4", src[2] - 0.5, src[1], x + 0.6, second_y + second_width)
     left, right = generic_resistor(d, x, y, width, length)
     second_left, second_right = generic_resistor(d, x, second_y, second_width, second_length)
     for end in (left, right, second_left, second_right):
         d.stack(end[0], end[1], end[2], end[3], "m1", "m4")
+    # the via4 pads reach over the bodies, since the gate's rail lies just left of the heads
+    for end in (left, second_left):
+        d.stack(end[0], end[1], end[0] + 3.2, end[3], "m4", "m5")
+    d.box("m5", src_m5[2] - 1.0, src_m5[1], left[0] + 3.2, second_left[3])
 
     # caps, each top plate reached in metal4 from its resistor
     cap = mim(d, right[2] + 1.6, second_y + second_width + 1.55, CDAMP_W, CDAMP_L)
@@ -594,7 +680,7 @@ def damper(d, arr, caps, out):
     d.box("m3", cap[2], cap[1] - MIM_PLATE, second_cap[0], second_cap[3] + MIM_PLATE)
     if cap[3] + MIM_PLATE + 0.3 > out["ctune"][1] - MIM_PLATE:
         raise ValueError("cdamp meets ctune")
-    return second_cap
+    return dict(cap=second_cap, heads=(left, second_left))
 
 
 # bias block
@@ -661,7 +747,7 @@ def bias(d, x, top, pins):
     # resistors hang from the channel beside the row
     rx = prail[2] + 2.5
     above = [nrail, prail]
-    for spec, first, second in ((RFEED, "vg", "gate"), (RCAS, "iref", "vcas"), (RSHIFT, "iref", "vg"),
+    for spec, first, second in ((RCAS, "iref", "vcas"), (RSHIFT, "iref", "vg"),
                                 (RTIME, "enbuf", "ramp"), (RPRECHARGE, "enbuf", "pramp"), (RBOOST, "boost", "vg")):
         model, width, length, count = spec
         height = 2 * HEAD + snap(length / count)
@@ -689,6 +775,68 @@ def bias(d, x, top, pins):
     return dict(caps=caps, nrail=nrail)
 
 
+# rfeed and its bypass at the gate bus's fed end
+
+# the bypass transmission gate in fingers of 2 um, so that the group fits under the ring
+BYPASS_N = [(f"bypass_n{k}", 2.0, 0.15, "vg", "bypass", "gate") for k in range(2)]
+BYPASS_P = [(f"bypass_p{k}", 2.0, 0.15, "vg", "bypass_b", "gate") for k in range(4)]
+
+
+def rotated(d, draw, x, y):
+    """Draw into a scratch cell, then copy the shapes turned a quarter clockwise, their origin at
+    (x, y). Returns what draw returned and a function that maps its points."""
+    scratch = Drawing("scratch")
+    result = draw(scratch)
+    for polygon in scratch.cell.polygons:
+        copy = polygon.copy()
+        copy.rotate(-math.pi / 2)
+        copy.translate(x, y)
+        d.cell.add(copy)
+    return result, lambda px, py: (x + py, y - px)
+
+
+def gate_switches(d, arr, right, pins):
+    """Rfeed lying along x under the switches, and the bypass switches under the ring's lower left
+    side, so that the gate reaches them in its own metal and only vg and the bypass controls come
+    from the channel. Returns the group's bottom edge."""
+    ring, bus = arr["ring"], arr["bus"]
+    strap = (ring[0] + 0.5, ring[1] - 1.5, right, ring[1] - 1.0)
+    d.box("m3", *strap)
+    d.stack(strap[0], strap[1], strap[0] + 2.0, strap[3], "m3", "m4")
+    d.box("m4", strap[0], strap[1], strap[0] + 2.0, bus[1] + 0.5)
+
+    # switches, n then p, each row on its own tap rail
+    local = []
+    y = strap[1] - 4.0
+    x = strap[0] + 3.5
+    nrail = logic_row(d, x, y, BYPASS_N, "n", local)[0]
+    prail = logic_row(d, nrail[2] + 2.0, y, BYPASS_P, "p", local)[0]
+    d.box("m1", nrail[0], nrail[1], nrail[0] + 0.3, ring[1] + 0.25)
+    pins.append(("vdd", prail[2] - 0.3, prail[1] + 0.3, "m2"))
+    d.via(prail[2] - 0.3, prail[1] + 0.36, "m1", "m2", width=0.4, height=0.5)
+    for net, px, py, layer in local:
+        if net == "gate":
+            d.box("m2", px - STUB / 2, py - 0.185, px + STUB / 2, strap[1] + 0.44)
+            d.box("m2", px - 0.185, strap[1] + 0.065, px + 0.185, strap[1] + 0.44)
+            d.box("via2", px - 0.1, strap[1] + 0.15, px + 0.1, strap[1] + 0.35)
+        else:
+            pins.append((net, px, py, layer))
+
+    # rfeed: its gate end under the strap's left end, its vg end to the channel
+    model, width, length, count = RFEED
+    top = nrail[1] - 1.0
+    resistor, place = rotated(d, lambda s: poly_resistor(s, 0.0, 0.0, model, width, length, count),
+                              strap[0] + 0.2, top - 0.46 - width)
+    (vg_x, vg_y), (gate_x, gate_y) = (place(*end) for end in resistor["ends"])
+    if vg_x < gate_x:
+        (vg_x, vg_y), (gate_x, gate_y) = (gate_x, gate_y), (vg_x, vg_y)
+    d.via(gate_x, gate_y, "m1", "m3", width=0.5, height=max(width, 0.32))
+    d.box("m3", gate_x - 0.25, gate_y, gate_x + 0.25, strap[3])
+    d.via(vg_x, vg_y, "m1", "m2", width=0.5, height=max(width, 0.32))
+    pins.append(("vg", vg_x, vg_y, "m2"))
+    return top - 0.46 - width - 0.46 - 0.2
+
+
 def channel(d, top, pins, order):
     """Each net on its own metal3 track. Every pin rises or drops to its track in metal2, or in metal4
     for capacitor plates and the gate, with a via at the crossing."""
@@ -698,12 +846,17 @@ def channel(d, top, pins, order):
         xs = [p[1] for p in pins if p[0] == net]
         tracks[net] = y
         d.box("m3", min(xs) - 0.3, y, max(xs) + 0.3, y + TRACK)
+    placed = []
     for net, x, y, layer in pins:
         ty = tracks[net]
         if layer == "m2":
             low, high = sorted((y, ty + TRACK / 2))
             d.box("m2", x - STUB / 2, low - 0.185, x + STUB / 2, high + 0.185)
-            d.box("via2", x - 0.1, ty + TRACK / 2 - 0.1, x + 0.1, ty + TRACK / 2 + 0.1)
+
+            # two stubs of one net side by side share one via
+            if not any(net == other and abs(x - px) < 0.45 for other, px in placed):
+                d.box("via2", x - 0.1, ty + TRACK / 2 - 0.1, x + 0.1, ty + TRACK / 2 + 0.1)
+                placed.append((net, x))
         else:
             low, high = sorted((y, ty + TRACK / 2))
             d.box("m4", x - 0.25, low - 0.25, x + 0.25, high + 0.25)
@@ -711,8 +864,9 @@ def channel(d, top, pins, order):
     return tracks
 
 
-TRACKS = ["gate", "vg", "iref", "vcas", "vdd", "en", "enb", "enbuf", "ramp", "pramp", "late", "done", "early",
-          "bypass", "bypass_b", "byp_stack", "precharge_b", "pre_stack", "boost", "sink"]
+# the switches' nets first, since their pins come from above the channel
+TRACKS = ["vg", "bypass", "bypass_b", "vdd", "iref", "vcas", "en", "enb", "enbuf", "ramp", "pramp", "late", "done",
+          "early", "byp_stack", "precharge_b", "pre_stack", "boost", "sink"]
 
 
 def check_stubs(pins, tracks):
@@ -772,7 +926,7 @@ def decap(d, edge, vdd_x, vdd_y):
     vss_bar = ring_x0 - 1.5
 
     # finger rows, each pair on one gate bar
-    y = bottom + DIFF_SPACE + slack / 2
+    y = snap(bottom + DIFF_SPACE + slack / 2)
     rows, bars, rails = [], [], []
     for k in range(DEC_PAIRS):
         islands = [(["vss"] * (DEC_FINGERS + 1), ["dec"] * DEC_FINGERS)]
@@ -790,15 +944,20 @@ def decap(d, edge, vdd_x, vdd_y):
             rails.append(y)
             y += TAP_RAIL + DIFF_SPACE
 
-    # tap rails between pairs, joined to the ring
-    for rail in rails:
+    # tap rails between pairs, joined to the ring, and outside the outer rows when the slack leaves
+    # them far from the ring (latch-up)
+    outer_rails = []
+    if slack / 2 > TAP_RAIL + DIFF_SPACE + 0.5:
+        outer_rails = [rows[0]["y0"] - DIFF_SPACE - TAP_RAIL, rows[-1]["y1"] + DIFF_SPACE]
+    for rail in rails + outer_rails:
         d.box("tap", x0, rail, ring_x0, rail + TAP_RAIL)
         d.box("psdm", x0 - IMPLANT, rail - DIFF_SPACE / 2, ring_x0, rail + TAP_RAIL + DIFF_SPACE / 2)
         d.cuts("licon", x0 + 0.12, rail + 0.12, ring_x0 - 0.3, rail + TAP_RAIL - 0.12)
         d.box("li", x0, rail, ring_x0, rail + TAP_RAIL)
         d.cuts("mcon", x0 + 0.06, rail + 0.06, ring_x0 - 0.3, rail + TAP_RAIL - 0.06)
         d.box("m1", x0, rail, ring_x0, rail + TAP_RAIL)
-        d.cuts("via", x0 + 0.1, rail + 0.175, ring_x0 - 0.3, rail + TAP_RAIL - 0.175)
+        if rail in rails:
+            d.cuts("via", x0 + 0.1, rail + 0.175, ring_x0 - 0.3, rail + TAP_RAIL - 0.175)
 
     # strips: metal1 out to the rail or ring beside them, via1 up to the vss stripes
     for index, row in enumerate(rows):
@@ -840,7 +999,147 @@ def decap(d, edge, vdd_x, vdd_y):
     for low, high in spans:
         mim(d, x0, low, cap_x1 - x0, high - low)
     d.box("m4", spine - 0.5, bottom + 0.3, outer, top - 0.3)
-    return dict(outer=outer, vdd=((vdd_bar[0] + vdd_bar[2]) / 2, vdd_y), vss=(spine + 0.25, vdd_y + 2.0))
+    return dict(outer=outer, vdd=((vdd_bar[0] + vdd_bar[2]) / 2, vdd_y), spine=spine, plain=(spine - 0.5, x0))
+
+
+# input loop's resistance
+
+SHEETS = {"poly": "(allpolynonres)/active", "li": "(allli)/locali", "m1": "(allm1)/metal1",
+          "m2": "(allm2)/metal2", "m3": "(allm3)/metal3", "m4": "(allm4)/metal4", "m5": "(allm5)/metal5"}
+CONTACTS = {"licon": "pc,xpc", "mcon": "mcon", "via": "m2c", "via2": "m3c", "via3": "via3",
+            "mimcc": "mimcc", "via4": "via4"}
+
+
+def magic_resistances():
+    """Sheet resistance (ohm per square) and contact resistance (ohm per cut) from the kit's Magic
+    tech file, nominal values only."""
+    root, pdk = os.environ.get("PDK_ROOT"), os.environ.get("PDK", "sky130A")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set, so the kit's sheet resistances cannot be read")
+    tech = Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.tech"
+    # the nominal block is the one whose variants line includes the default, ()
+    values, inside, nominal = {}, False, False
+    for line in tech.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["extract"]:
+            inside = True
+        elif inside and fields[:1] == ["end"]:
+            break
+        elif inside and fields[:1] == ["variants"]:
+            nominal = "()" in fields[1].split(",")
+        elif nominal and fields[:1] in (["resist"], ["contact"]) and len(fields) >= 3:
+            values.setdefault(fields[1], float(fields[2]) / 1000)
+    wanted = {**SHEETS, **CONTACTS}
+    missing = [name for name, key in wanted.items() if key not in values]
+    if missing:
+        raise SystemExit(f"{tech}: no resistance for {', '.join(missing)}")
+    return {name: values[key] for name, key in wanted.items()}
+
+
+def input_loop(d, arr, caps, damp, out, supply, strap, vss_plate, edge):
+    """Resistance of each segment of the input loop, and of the RF returns, from the drawn shapes.
+    A plate or strip loaded evenly and fed from one edge acts as a third of its end-to-end
+    resistance, and one fed from both ends or the middle as a twelfth. Cuts count as drawn."""
+    rs = magic_resistances()
+
+    def sheet(*layers):
+        return 1 / sum(1 / rs[layer] for layer in layers)
+
+    def cuts(kind, boxes, layer=None):
+        count = sum(d.count(layer or kind, box) for box in boxes)
+        if count == 0:
+            raise ValueError(f"no {layer or kind} cuts where the input loop needs them")
+        return rs[kind] / count
+
+    def parallel(*values):
+        return 1 / sum(1 / value for value in values)
+
+    g, lower = arr["geometry"], arr["lower"]
+    cin, feed, units = caps["cin"], caps["feed"], caps["units"]
+    loop = []
+
+    # pad to gate
+    loop.append(("pad route, Cin's bottom plate from the pad along its left edge",
+                 rs["m3"] * (cin[2] - cin[0]) / (cin[3] - cin[1]) / 3))
+    loop.append(("Cin's top plates from their right edge, and their contacts",
+                 rs["m4"] * (cin[2] - cin[0]) / (cin[3] - cin[1]) / 3 + cuts("mimcc", units, "via3")))
+    bus = g["bus"]
+    loop.append(("Cin to the gate bus, metal4",
+                 rs["m4"] * (feed[2] - feed[0]) / (feed[3] - feed[1])
+                 + rs["m4"] * (bus[0] + RAIL - feed[2] + 1.0) / (bus[3] - bus[1])))
+
+    # gate bus and bar straps: the lower bar from the bus under it, the upper one through the rails
+    length = bus[2] - bus[0]
+    bus_ohm = sheet("m3", "m4") * length / (bus[3] - bus[1]) / 3
+    bars = g["bars"]
+
+    def strap_cuts(side, kinds):
+        grown = [(x0, y0 - 0.1, x1, y1 + 0.1) for x0, y0, x1, y1 in (bars[0, side], bars[2, side])]
+        return sum(cuts(kind, grown) for kind in kinds)
+
+    # the upper bar's metal1 strap is fed at each island's outer end
+    top = g["top"]
+    island = g["islands"][0][1] - g["islands"][0][0]
+    rail_ohm = sheet("m3", "m4") * (top[1] - bus[3]) / RAIL / 2
+    strap_ohm = rs["m1"] * (island + 2.4) / (top[3] - top[1]) / 3 / 2
+    lower_path = bus_ohm + strap_cuts(-1, ("mcon", "via", "via2"))
+    upper_path = bus_ohm + rail_ohm + strap_ohm + strap_cuts(1, ("mcon",))
+    loop.append(("gate bus, rails and bar straps, the two bars in parallel", parallel(lower_path, upper_path)))
+
+    # each finger end takes the contacts of its own slice of the bar, one finger pitch wide, and
+    # reaches the rows through the poly of the neck and of the bar
+    pitch = STRIP + M1_L
+    per_row = rs["licon"] * 0.34 / pitch
+    step = rs["poly"] * 0.34 / pitch
+    neck = rs["poly"] * BAR_GAP / M1_L + rs["poly"] * (BAR_NEAR + 0.085) / pitch
+    end = neck + parallel(*[per_row + k * step for k in range(BAR_ROWS)])
+    loop.append((f"finger ends, neck and {BAR_ROWS} rows of poly contacts in the bar, both ends in parallel",
+                 end / 2 / M1_FINGERS))
+    loop.append((f"gate poly, {M1_FINGERS} fingers of {M1_W} um contacted at both ends",
+                 rs["poly"] * M1_W / M1_L / 12 / M1_FINGERS))
+
+    # src
+    src, src_m5 = g["src"], g["src_m5"]
+    strips = [s for s in lower["strips"] if s[1] == "src" and s[2] != 1]
+    rise = M1_W - SRC_TOP
+    loop.append(("src strips, metal1 from the upper contacts down to the vias",
+                 rs["m1"] * rise / 0.26 / 3 / len(strips)))
+    loop.append(("src strips, via1 and via2", cuts("via", [src]) + cuts("via2", [src])))
+    conductance = sum((src[3] - src[1]) / rs[layer] for layer in ("m3", "m4")) + (src_m5[3] - src_m5[1]) / rs["m5"]
+    loop.append(("src bus over the row, metal3 to metal5, gathered at the middle",
+                 length / conductance / 12 + cuts("via3", [src]) + cuts("via4", [src])))
+    loop.append(("src strap down to Ls's pin, metal5",
+                 rs["m5"] * ((src_m5[1] + src_m5[3]) / 2 - strap[1] - 0.8) / (strap[2] - strap[0])))
+    loop.append(("Ls's return to the vss pin, metal5",
+                 rs["m5"] * 0.8 / (strap[2] - strap[0])))
+
+    # returns: each capacitor's plate to the vss pin
+    plain = supply["plain"]
+    via4 = cuts("via4", [(plain[0], vss_plate[1], plain[1], vss_plate[3])])
+    plate = rs["m5"] * (plain[0] - (strap[0] + strap[2]) / 2) / (vss_plate[3] - vss_plate[1])
+    down = sheet("m3", "m4")
+
+    def to_pin(y):
+        """From the spine at height y down the decoupling's metal4 to the vss plate and the pin."""
+        width = plain[1] - plain[0]
+        return rs["m4"] * max(0.0, y - vss_plate[3]) / width + via4 + plate
+
+    ctune, cap = out["ctune"], damp["cap"]
+    returns = [
+        ("Ctune's bottom plate", rs["m3"] * (edge[2] - ctune[2]) / (ctune[3] - ctune[1]) + to_pin(ctune[1])),
+        ("Cdamp and Cdamp2's bottom plate", rs["m3"] * (edge[2] - cap[2]) / (cap[3] - cap[1]) + to_pin(cap[1])),
+        ("the decoupling", via4 + plate),
+    ]
+    heads = damp["heads"]
+    across = rs["m5"] * (heads[0][0] - (strap[0] + strap[2]) / 2) / (src_m5[3] - src_m5[1])
+    returns.append(("the damper's src heads to Ls's pin",
+                    cuts("via4", [(h[0], h[1], h[0] + 3.2, h[3]) for h in heads]) + across
+                    + rs["m5"] * ((src_m5[1] + src_m5[3]) / 2 - strap[1] - 0.8) / (strap[2] - strap[0])))
+    cex, tab = caps["cex"], caps["tab"]
+    returns.append(("Cex's bottom plate to Ls's pin", rs["m3"] * 1.0 / (tab[3] - tab[1])
+                    + cuts("via3", [tab]) + cuts("via4", [tab])
+                    + rs["m5"] * max(0.0, (tab[1] + tab[3]) / 2 - strap[1] - 0.8) / (strap[2] - strap[0])))
+    return dict(loop=loop, returns=returns)
 
 
 def draw(path):
@@ -853,11 +1152,12 @@ def draw(path):
     ring = arr["ring"]
 
     # routing channel under the upper half, bias devices under it
-    top = min(caps["cin"][1], caps["cex"][1] - MIM_PLATE, ring[1] - 1.0) - 1.6
-    bottom = top - len(TRACKS) * TRACK_PITCH
     pins = []
+    switches = gate_switches(d, arr, caps["cex"][0] - MIM_PLATE - 1.6, pins)
+    top = min(caps["cin"][1], caps["cex"][1] - MIM_PLATE, switches) - 1.6
+    bottom = top - len(TRACKS) * TRACK_PITCH
     block = bias(d, caps["cin"][0], bottom - 0.4, pins)
-    pins += [("vg", *arr["vg"], "m2"), ("iref", *arr["iref"], "m2"), ("gate", *caps["gate_down"], "m4")]
+    pins += [("vg", *arr["vg"], "m2"), ("iref", *arr["iref"], "m2")]
     vcas_x = ring[2] + 1.0
     d.box("m2", arr["vcas"][0] - 0.16, arr["vcas"][1] - 0.16, vcas_x + 0.14, arr["vcas"][1] + 0.16)
     pins.append(("vcas", vcas_x, arr["vcas"][1], "m2"))
@@ -879,24 +1179,43 @@ def draw(path):
         d.stack(cap[0] - MIM_PLATE, edge[1] + 0.05, cap[2] + MIM_PLATE, edge[1] + 0.45, "m1", "m3")
     d.box("m1", ring[2] - 0.5, ring[3] - 0.5, edge[2], ring[3])
     ctune = out["ctune"]
-    d.box("m3", ctune[2] + MIM_PLATE, ctune[1] - MIM_PLATE, edge[2], ctune[1] + 2.0)
-    d.box("m3", cdamp[2] + MIM_PLATE, cdamp[1] - MIM_PLATE, edge[2], cdamp[3] + MIM_PLATE)
+    d.box("m3", ctune[2] + MIM_PLATE, ctune[1] - MIM_PLATE, edge[2], ctune[3] + MIM_PLATE)
+    d.box("m3", cdamp["cap"][2] + MIM_PLATE, cdamp["cap"][1] - MIM_PLATE, edge[2], cdamp["cap"][3] + MIM_PLATE)
+
+    # Ls lands below M1's centre on two metal5 plates, src from the row and vss, which runs to the
+    # decoupling's metal4 and is the core's vss pin
+    xc = (arr["lower"]["x0"] + arr["lower"]["x1"]) / 2
+    strap = (xc - SRC_STRAP / 2, ring[1] - SRC_DROP, xc + SRC_STRAP / 2, arr["src_m5"][3])
+    d.box("m5", *strap)
+    plain = supply["plain"]
+    vss_plate = (strap[0], strap[1] - 1.6 - VSS_PLATE, plain[1], strap[1] - 1.6)
+    d.box("m5", *vss_plate)
+    d.cuts("via4", plain[0] + 0.31, vss_plate[1] + 0.31, plain[1] - 0.31, vss_plate[3] - 0.31)
+    wiring = input_loop(d, arr, caps, cdamp, out, supply, strap, vss_plate, edge)
 
     # labels
     d.label("m3", "pad", caps["cin"][0] + 0.1, (caps["cin"][1] + caps["cin"][3]) / 2)
-    d.label("m4", "src", caps["src"][0] + 0.5, (caps["src"][1] + caps["src"][3]) / 2)
+    d.label("m5", "src", xc, strap[1] + 0.8)
+    d.label("m5", "vss", xc, vss_plate[3] - 0.8)
     d.label("m4", "tank", out["tank"][0] + 0.5, (out["tank"][1] + out["tank"][3]) / 2)
     d.label("m3", "out", *out["out"])
     for net in ("iref", "en"):
         xs = [p[1] for p in pins if p[0] == net]
         d.label("m3", net, min(xs) - 0.15, tracks[net] + TRACK / 2)
     d.label("m3", "vdd", *supply["vdd"])
-    d.label("m4", "vss", *supply["vss"])
     d.label("m4", "gate", arr["gate"][0], arr["gate"][1])
     d.label("m2", "vcas", vcas_x, arr["vcas"][1])
     d.write(path)
-    return d
+    return d, wiring
 
 
 if __name__ == "__main__":
-    draw(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
+    gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
+    drawing, wiring = draw(gds)
+    lines = [f"{name}: {ohm:.3f} ohm" for name, ohm in wiring["loop"]]
+    lines += [f"return, {name}: {ohm:.3f} ohm" for name, ohm in wiring["returns"]]
+    total = sum(ohm for name, ohm in wiring["loop"])
+    print("\n".join(lines))
+    print(f"input_loop_ohm = {total:.3f}")
+    spice = gds.with_name(gds.stem + "_wiring.spice")
+    spice.write_text(f"* written by layout/lna_core.py from the drawn input loop\n.param input_loop_ohm = {total:.4f}\n")

@@ -296,6 +296,12 @@ def contributor_shares(vectors, source, groups, core=None, rules=(), feed=None):
     source_paths = [path for path in powers if re.search(source, path)]
     if not source_paths:
         raise MeasureError(f"no noise generator matches the source pattern {source!r}")
+
+    # a group that matches nothing would print a share of zero for noise that went elsewhere
+    for name, pattern in groups:
+        if not any(re.search(pattern, path) for path in powers if path not in source_paths):
+            raise MeasureError(f"group {name} matches no noise generator")
+
     for path, power in powers.items():
         if path in source_paths:
             continue

@@ -137,10 +137,12 @@ def main():
     write_touchstone(parameters, temp_k, folder / f"lna_{corner}.s2p")
 
     # the same netlist's .noise, measured as the noise testbench measures it
-    noise_run = deck("benches/noise.sp", folder, header, netlist, replace=[
+    common = deck("benches/noise_common.sp", folder, header, netlist, replace=[
         (".include circuits/lna_core.sp\n", ".include $SIGNOFF_NETLIST\n"),
         (".include benches/board.sp\n", ".include $SIGNOFF_HEADER\n.include benches/board.sp\n"),
         ("xdut.xcore.xbias_vg", f"xdut.xcore.{vg}")])
+    noise_run = deck("benches/noise.sp", folder, header, netlist, replace=[
+        (".include benches/noise_common.sp\n", f".include {common}\n")])
     ngspice(noise_run, folder)
     post = subprocess.run(["sh", "measure/noise_post.sh", str(folder), noise_run.name], cwd=ROOT,
                           capture_output=True, text=True)

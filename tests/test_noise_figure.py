@@ -193,6 +193,25 @@ def test_first_matching_group_wins(divider):
     assert found["share_series_pct"] == pytest.approx(0, abs=0.01)
 
 
+def test_top_level_resistor_has_its_own_group(tmp_path):
+    # the series resistors share one path to the output, rshunt sees 101 || 50 ohm
+    contributors = run_ngspice((CASES / "wiring_shares.sp").read_text(), tmp_path, "contributors.txt")
+    found = figures(run_measure(
+        "--shares", contributors, "--source", "^rs$", "--group", "wiring=^rwiring$", "--group", "pad=xpad",
+    ))
+    through = (50 / 151) ** 2
+    shunt = (1 / (1 / 101 + 1 / 50)) ** 2 / 100
+    added = through * (1 + 50) + shunt
+    assert found["share_wiring_pct"] == pytest.approx(100 * through / added, rel=0.01)
+    assert found["share_pad_pct"] == pytest.approx(100 * (50 * through + shunt) / added, rel=0.01)
+    assert found["share_other_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_group_matching_no_generator_fails(divider):
+    failure(run_measure("--shares", divider, "--source", "^rs$", "--group", "wiring=^rwiring$"),
+            r"group wiring matches no noise generator")
+
+
 def test_missing_source_fails(divider):
     failure(run_measure("--shares", divider, "--source", "^rport$"), r"no noise generator matches")
 
