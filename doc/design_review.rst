@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification with concrete cases worked through it by hand, and only faults that could be shown were recorded (DR-1 to DR-8). The first cut was then read as at a design review, from its netlists, its waveforms and its noise shares, and the revised plan for the drawn core was read against it (DR-11 to DR-21). The signed-off drawn core and the model were read and rerun with a real board inductor, a package and lossy spirals (DR-22 to DR-36), and the plan was finally read against its budgets (DR-37 to DR-39). Each finding names the run that covers it. Findings whose fix belongs to work not yet built are marked open, with the test or run that will cover them.
 
-Results are from the extracted core, from ``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` at the five locked corners and 30 mismatch samples, unless another run is named, and crossing figures from ``make crossings`` (doc/crossings.rst). Both runs were made on the circuit with the real board inductor, the lossy spirals, the two-section src damper, the output resistor and the supply decoupling. High means a locked row failed at typical or at most corners as planned, medium that a row failed at one corner, under mismatch or after drawing, or that a budget was wrong, and low that a figure or a statement was wrong without a row failing.
+Results are from the extracted core, from ``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` at the five locked corners and 30 mismatch samples, unless another run is named, and crossing figures from ``make crossings`` (doc/crossings.rst). Both runs were made on the circuit with the real board inductor, the lossy spirals, the two-section src damper, the output resistor and the supply decoupling. The figures of DR-25, DR-26 and DR-37 are from the core with the input loop redrawn. The results of the other findings were recorded on the core before that redraw (commit 0f43174) and were not rerun finding by finding, while the locked rows they name were all met again in the redrawn core's sign-off run. High means a locked row failed at typical or at most corners as planned, medium that a row failed at one corner, under mismatch or after drawing, or that a budget was wrong, and low that a figure or a statement was wrong without a row failing.
 
 .. list-table::
    :header-rows: 1
@@ -162,15 +162,15 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
    * - DR-25
      - medium
      - The gate carries 70.5 fF to nets other than pad against a 10 fF estimate, 19.6 fF of it from its route through the bias channel, and x metal lies over M1's gate bar.
-     - Open, with the input loop's redraw.
-     - The model's ctot_ff and the extracted gate capacitance before and after, and the nf and stability rows.
-     - Open.
+     - Rfeed and the bypass switches sit under the ring at the gate bus's fed end, and vg and the bypass controls come to them through the channel, so the gate has no channel track. The gate, src and x nets are drawn by coordinates, the x plate stays below M1's upper bar, which is strapped in metal1 alone, and two metal4 x bridges an island cross it. The schematic's comment on src now says what is drawn (src on the island edges). Cex is 18 fF, since the redrawn gate wiring adds 39 fF of its own to src, and Lg is 37.3 nH.
+     - The extracted capacitance (sparam testbench's netlist at tt) before (commit 0f43174) and after, the model's ctot_ff, and the nf and stability rows at every corner. Each group of gate capacitors was also removed in turn from the tt noise netlist to price it (doc/failures.rst).
+     - Done. The gate's capacitance to vg is 3.9 fF (was 10.8), to x 16.3 fF (was 12.5), to src 39.5 fF (was 14.8) and to vss 71.8 fF (was 23.8), 136.9 fF to nets other than pad in all. src carries 95.5 fF (was 68.7) and x 95.3 fF (was 93.9). Most of the growth is the gate bars and bus that the low resistance needs (DR-37), and at this tuning the gate to vss capacitance costs no noise, while each 10 fF from gate to x costs about 0.05 dB. ctot_ff 402 fF at tt, 390 to 421 fF over the corners. K from pad_in at least 5.37 (ff_cold).
    * - DR-26
      - medium
      - Ctune and Cdamp return through about 30 ohm of a 0.5 um metal1 ring, which no extracted testbench sees.
-     - Open, with the input loop's redraw: own wide returns under 1 ohm.
-     - A hand calculation of each return from the layout script's geometry.
-     - Open.
+     - The core's vss pin is a metal5 plate below M1, beside Ls's src pin, joined to the decoupling's metal4 by a via4 array. Ctune's and the dampers' bottom plates reach the VSS spine in metal3 as wide as the capacitors, and from there the decoupling's metal4 and the vss plate carry them to the pin. Cex and the dampers' src ends reach Ls's pin in metal5.
+     - The layout script's own calculation from the drawn shapes and Magic's sheet and contact resistances, printed by make layout and tabled in the README's layout section.
+     - Done. Ctune 0.72 ohm, Cdamp and Cdamp2 0.33 ohm, the decoupling 0.29 ohm, the dampers' src heads 0.75 ohm and Cex 0.63 ohm, each under 1 ohm.
    * - DR-27
      - medium
      - The spirals kept Q 6 at every corner, while the met5 sheet resistance is 1.26 times typical at the high corner and 1.19 times at 85 C. At ss_hot with that loss the noise figure was 3.17 dB against 2.96 dB.
@@ -234,9 +234,9 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
    * - DR-37
      - high
      - The gate's wiring resistance, about 12 to 17 ohm as drawn by hand calculation, is in no testbench, and costs about 0.04 dB of noise figure per ohm at M1's gates.
-     - Open, with the input loop's redraw for 1 ohm or less.
-     - The resistance printed by make layout and a noise testbench with it on the board side of pad_in at every corner.
-     - Open. The extracted noise figures above leave this resistance out.
+     - M1 is 88 fingers of 2.75 um, on gate bars 0.075 um from the diffusion with seven rows of poly contacts, the lower bar fed along its length by a metal3 and metal4 bus and the upper one through rails at both ends. src is gathered over the row in metal3 to metal5 and taken at the middle to Ls's pin in metal5. The layout script computes each segment from its shapes and the kit's resistances, finger ends included (doc/failures.rst), and writes the sum for the wired noise testbench (noise_wired), which puts it between Lg and pad_in, and a project row (nf_wired) holds that figure at 3.5 dB.
+     - make layout (input_loop_ohm), the noise_wired testbench and the nf_wired row at every corner, and the cost of 3 ohm on the board side of the pad against 3 ohm at M1's gates (noise testbench, schematic, signoff sim --schematic).
+     - Done. input_loop_ohm = 0.989. Wired noise figure 2.64 dB at tt, 1.96 dB at ss_cold, 3.50 dB at ss_hot, 1.79 dB at ff_cold and 3.19 dB at ff_hot, against 2.55, 1.89, 3.40, 1.71 and 3.10 dB without it. 3 ohm at the pad costs 1.85, 1.92 and 1.78 times what it costs at M1's gates at tt, ss_hot and ff_cold (0.218 against 0.118 dB at tt), so the wired figure is an upper bound. The nf_wired row holds at ss_hot with 0.005 dB to spare.
    * - DR-38
      - medium
      - Seven fingers on the tank leave low gain above 10 dB at the cold corners, since high gain reaches 27.07 dB at ff_cold.

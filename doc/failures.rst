@@ -170,3 +170,28 @@ Output resistor joined to the pad under the Cex fault
 -----------------------------------------------------
 
 Rout was first drawn at a fixed distance from Cout. The Cex fault moves Cin 3.15 um towards Cout, onto Rout's far head, so under that patch pad and out were one net, the fault runs could not be extracted and both Cex faults failed as crashes. Rout is now placed from Cin's plate, 1.34 um clear of its capm edge, whatever Cex's size.
+
+Noise figure up 0.39 dB on the first redraw of the input loop
+-------------------------------------------------------------
+
+The first redraw for a low-resistance loop (88 fingers of 2.75 um, gate bars strapped to metal3, a gate bus under M1, src over the row) read 2.87 dB at tt and 3.83 dB at ss_hot on the extracted core, against 2.48 and 3.34 dB before. The input resonance had fallen to 885 MHz, and the gate carried 58.8 fF to vss, 43.8 fF to src and 27.3 fF to x, against 23.8, 14.8 and 12.5 fF. Rerunning the tt noise testbench with each group of extracted capacitors removed from the netlist showed that the gate to x capacitance alone cost 0.13 dB, while the gate to vss capacitance cost nothing at that tuning. Metal2 and metal3 over the upper gate bar, next to the x plate and under the x bridges, gave 8 fF of it. The upper bar is now strapped in metal1 alone and fed from its rails, the x bridges are two an island, src is gathered away from the lower bar, Cex is 2.9 um (18 fF) since the drawn gate to src capacitance does part of its work, and Lg is 37.3 nH. The gate now carries 16.7 fF to x.
+
+Damper's src pad joined to the gate rail
+----------------------------------------
+
+The via4 pads that take Rdamp's and Rdamp2's src heads up to metal5 first reached 2.7 um to the left of the heads, onto the right gate rail, and LVS found gate and src as one net with no DRC error, since the shapes touched. The pads now reach over the resistor bodies instead.
+
+Metal2 src plate across the replica lines
+-----------------------------------------
+
+A metal2 plate joining M1's src strips ran the row's full length and shorted src to vg and iref, whose metal2 lines cross the row at MR. The plate was dropped, since each strip's own via1 and via2 reach the metal3 bus.
+
+Decoupling rows off the grid once the core grew
+-----------------------------------------------
+
+With taller gate bars the core grew, and the decoupling rows, centred in the height left over, landed half a grid step off, so Magic read 0.125 um of poly past their diffusion (poly.8), and the outer rows ended more than 15 um from a tap (LU.2). The rows' start is now snapped to the grid, and a tap rail is drawn outside each outer row when the spare height leaves them far from the ring.
+
+Loop resistance floored by the gate's poly contacts
+---------------------------------------------------
+
+The plan's estimate of the gate poly counted each finger as a twelfth of its end-to-end resistance and left out the contacts. A poly contact is 152 ohm, and a finger end reaches only the contacts of its own 0.59 um slice of the bar, through the poly between the diffusion and the bar and between the contact rows. With four rows the 88 finger ends come to 0.34 ohm, against 0.13 ohm when every contact of the bars is taken in parallel, so the first count of 0.94 ohm was in fact 1.06 ohm. The bars now start 0.075 um from the diffusion, carry seven rows of contacts, and the layout script counts each finger end's neck and contact rows.

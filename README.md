@@ -4,9 +4,9 @@ mudlark-listen is a 902 to 928 MHz low-noise amplifier hard IP for a sub-GHz IoT
 
 ```
   50 ohm port          chip pad                                          vdd
-  rf_in --Lg (0402 part, 39.5 nH at 915 MHz)-- pad_in --Cin 5.1 pF-- gate --+               |
+  rf_in --Lg (0402 part, 37.3 nH at 915 MHz)-- pad_in --Cin 5.1 pF-- gate --+               |
                                  |                           |    Ld 23.95 nH || Rdq 4.3 kohm || Ctune
-                            Cpad 150 fF         Cex 45 fF  +-+               |
+                            Cpad 150 fF         Cex 18 fF  +-+               |
                                                            | M1 --- x --- M2 +-- tank --Cout 2.9 pF--Rout 20 ohm-- out --> mixer
                                                            +- src            |                                     (250 fF, 2 kohm)
                                                               |  \           vcas
@@ -18,11 +18,11 @@ mudlark-listen is a 902 to 928 MHz low-noise amplifier hard IP for a sub-GHz IoT
   supply: vdd --Rdec 2 ohm-- 100 pF (MOS and MIM) -- vss
 ```
 
-M1 is 44 fingers of 5.5/0.3 um at 10 uA each, mirrored from a one-finger replica (MR), and M2 is 44 fingers of 3/0.15 um. The off-chip Lg and the 50 ohm source see a real input of 50 ohm at 915 MHz, set by gm·Ls/Ctot with Ctot about 0.49 pF (Cgs, Miller Cgd and Cex). Cex is kept at 9% of Ctot, because a larger Ctot needs a larger Ls, whose own capacitance brings more noise from M1 and less stability. Both spirals are met5 (Ls 4 turns of 22.5 um, 329 um across, Ld 8 turns of 11 um, 365 um across, from `make spirals`), each with its shunt capacitance from Magic's met5 figures and its series loss as the kit's metal5 resistor, sized for Q 6 at 27 C and typical metal. The loss then follows the corner's sheet resistance and temperature, so Q is 4.3 at ss_hot and 9.9 at ff_cold. The tank drives the mixer through an on-chip DC block, so a mixer input returned to ground draws no current.
+M1 is 88 fingers of 2.75/0.3 um at 5 uA each, mirrored from a two-finger replica (MR), and M2 is 44 fingers of 3/0.15 um. The off-chip Lg and the 50 ohm source see a real input of 50 ohm at 915 MHz, set by gm·Ls/Ctot with Ctot 402 fF as the noise model reads it at tt (Cgs, Cex and the drawn gate wiring). Cex is 18 fF, because the gate's wiring adds 39 fF of its own to src, and the sum is kept small, since a larger Ctot needs a larger Ls, whose own capacitance brings more noise from M1 and less stability. Both spirals are met5 (Ls 4 turns of 22.5 um, 329 um across, Ld 8 turns of 11 um, 365 um across, from `make spirals`), each with its shunt capacitance from Magic's met5 figures and its series loss as the kit's metal5 resistor, sized for Q 6 at 27 C and typical metal. The loss then follows the corner's sheet resistance and temperature, so Q is 4.3 at ss_hot and 9.9 at ff_cold. The tank drives the mixer through an on-chip DC block, so a mixer input returned to ground draws no current.
 
 Ls self-resonates near 3.5 GHz, and above that src is capacitive and the gate shows a negative resistance. A two-section damper on src (100 ohm with 0.78 pF for the region above 3 GHz, 300 ohm with 1 pF around the resonance, which falls to 2.8 GHz when the spiral's capacitance is 1.5 times its estimate) keeps the input lossy there, and a 20 ohm resistor between Cout and out gives the output port its own loss. Together they hold Rollett K from pad_in above 5 at every corner, so the IP is unconditionally stable on any lossless board. The core carries 100 pF of supply decoupling, damped by a 2 ohm series resistor so that it does not ring with the bond wires.
 
-A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench) a 21 kohm resistor feeds vg from VDD while five switched fingers of M1's size sink that current, so vg heads for the replica's own level instead of for VDD. The supply current peaks at 0.67 mA during start-up (ff_hot) and at 0.72 mA at the disable edge (ff_cold), and the core current settles within 2% in 360 to 650 ns over the corners (enable testbench, doc/img/startup.png).
+A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench, schematic) a 21 kohm resistor feeds vg from VDD while five switched fingers of MR's width sink that current, so vg heads for the replica's own level instead of for VDD. The supply current peaks at 0.72 mA at the disable edge (ff_cold) and at 0.71 mA at ff_hot, and 1 us after enable the core current is within 0.31% of its final value at every corner (enable testbench, doc/img/startup.png).
 
 ## Results
 
@@ -30,32 +30,33 @@ Every figure below is from the extracted core unless it is marked schematic. The
 
 | row | limit | tt | worst | at | bench |
 |---|---|---|---|---|---|
-| noise figure, 902 to 928 MHz | 3.5 dB max | 2.48 dB | 3.34 dB | ss_hot | noise |
-| gain, rf_in to mixer load, 915 MHz | 16 dB min | 24.6 dB | 22.2 dB | ss_hot | sparam |
-| S11, 902 to 928 MHz | -10 dB max | -16.7 dB | -14.9 dB | ss_hot | sparam |
-| Rollett K from rf_in, 10 MHz to 6 GHz | 1 min | 9.82 (1.13 GHz) | 6.78 (1.12 GHz) | ff_cold | sparam |
-| Rollett K from pad_in, 10 MHz to 6 GHz (own row) | 1 min | 8.19 (1.17 GHz) | 5.10 (2.74 GHz) | ff_cold | sparam |
+| noise figure, 902 to 928 MHz | 3.5 dB max | 2.55 dB | 3.40 dB | ss_hot | noise |
+| noise figure with the input loop's wiring at the pad (own row) | 3.5 dB max | 2.64 dB | 3.50 dB | ss_hot | noise_wired |
+| gain, rf_in to mixer load, 915 MHz | 16 dB min | 24.8 dB | 22.4 dB | ss_hot | sparam |
+| S11, 902 to 928 MHz | -10 dB max | -14.4 dB | -12.8 dB | ss_hot | sparam |
+| Rollett K from rf_in, 10 MHz to 6 GHz | 1 min | 8.99 (1.12 GHz) | 6.30 (1.10 GHz) | ff_cold | sparam |
+| Rollett K from pad_in, 10 MHz to 6 GHz (own row) | 1 min | 7.47 (1.16 GHz) | 5.37 (1.15 GHz) | ff_cold | sparam |
 | abs(Δ) from pad_in, 10 MHz to 6 GHz (own row) | 1 max | 0.9991 (10 MHz) | 0.9991 (10 MHz) | ss_cold | sparam |
-| supply power | 1100 uW max | 768 uW | | tt only | enable |
+| supply power | 1100 uW max | 766 uW | | tt only | enable |
 | power-down supply current | 2 uA max | 0.001 uA | 0.156 uA | ff_hot | powerdown |
-| core current error 1 us after enable | 2% max | 0.25% | 0.32% | ss_hot | enable |
-| peak supply current in the enable testbench, at the disable edge (own row) | 2 mA max | 0.64 mA | 0.72 mA | ff_cold | enable |
-| transient gain, whole circuit | 16 dB min | 24.6 dB | 22.2 dB | ss_hot | function |
-| noise figure under mismatch | 3.5 dB max | | 2.63 dB | sample 11 of 30 | noise |
-| gain under mismatch | 16 dB min | | 24.2 dB | sample 11 of 30 | sparam |
-| S11 under mismatch | -10 dB max | | -16.1 dB | sample 11 of 30 | sparam |
-| supply power under mismatch | 1100 uW max | | 843 uW | sample 27 of 30 | enable |
-| DC current into the mixer's 2 kohm (own row) | 0.1 uA max | 2.6e-8 uA | 4.8e-8 uA | ss_hot | enable |
-| noise figure at typical (stretch) | 2.5 dB max | 2.48 dB | | tt only | noise |
-| input 1 dB compression (stretch) | -28 dBm min | -7.1 dBm | | tt only | p1db |
-| model noise figure against .noise, 915 MHz | 0.5 dB max | 0.008 dB | 0.012 dB | ff_hot | model |
-| gate-source capacitance read by the model (own row) | 385 to 450 fF | 406 fF | 392 fF | ff_hot | model |
+| core current error 1 us after enable | 2% max | 0.25% | 0.31% | ss_hot | enable |
+| peak supply current in the enable testbench, at the disable edge (own row) | 2 mA max | 0.65 mA | 0.72 mA | ff_cold | enable |
+| transient gain, whole circuit | 16 dB min | 24.8 dB | 22.4 dB | ss_hot | function |
+| noise figure under mismatch | 3.5 dB max | | 2.69 dB | sample 6 of 30 | noise |
+| gain under mismatch | 16 dB min | | 24.4 dB | sample 6 of 30 | sparam |
+| S11 under mismatch | -10 dB max | | -13.9 dB | sample 6 of 30 | sparam |
+| supply power under mismatch | 1100 uW max | | 876 uW | sample 30 of 30 | enable |
+| DC current into the mixer's 2 kohm (own row) | 0.1 uA max | 2.8e-8 uA | 5.9e-8 uA | ss_hot | enable |
+| noise figure at typical (stretch) | 2.5 dB max | 2.55 dB (missed) | | tt only | noise |
+| input 1 dB compression (stretch) | -28 dBm min | -7.3 dBm | | tt only | p1db |
+| model noise figure against .noise, 915 MHz | 0.5 dB max | 0.003 dB | 0.008 dB | ff_hot | model |
+| gate-source capacitance read by the model (own row) | 385 to 450 fF | 402 fF | 390 fF | ff_hot | model |
 
-The rows marked as the project's own are not in the specification. The peak supply current row exists because a capless supply regulator must absorb the start-up surge. The ctot row holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The two stability rows from pad_in judge the IP alone: K does not change under a lossless embedding, so K from pad_in is what the IP promises on any board, while the locked row from rf_in also counts the board inductor's loss. abs(Δ) peaks near 10 MHz, where the two-port is almost lossless and abs(Δ) sits within 0.001 of 1. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the board and package figures, the noise model, a receiver budget and the area.
+The rows marked as the project's own are not in the specification. The wired noise row repeats the noise testbench with the input loop's metal resistance (input_loop_ohm, 0.989 ohm as `make layout` prints it) as a resistor between Lg and pad_in, since the extraction holds no resistance. There an ohm costs about 1.8 to 1.9 times what it costs at M1's gates, so that figure is an upper bound on silicon's, and the noise testbench's own figure a lower one. The stretch noise row at typical is missed by 0.05 dB since the input loop's redraw, which moved the noise figure up by 0.07 dB at tt (doc/failures.rst). The peak supply current row exists because a capless supply regulator must absorb the start-up surge. The ctot row holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The two stability rows from pad_in judge the IP alone: K does not change under a lossless embedding, so K from pad_in is what the IP promises on any board, while the locked row from rf_in also counts the board inductor's loss. abs(Δ) peaks near 10 MHz, where the two-port is almost lossless and abs(Δ) sits within 0.001 of 1. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the board and package figures, the noise model, a receiver budget and the area.
 
 ### Board inductor, spiral loss and package
 
-Lg is a real part in every testbench (benches/board.sp): a wire-wound 0402 chip inductor, whose 0.16 pF of winding capacitance self-resonates it near 2.2 GHz, with its nominal lowered to 32.7 nH so that it acts as the tuned 39.5 nH at 915 MHz, and its series loss set for Q 40 there. The model reads its capacitance like the other application elements. The spirals' series loss is the kit's metal5 resistor (circuits/spiral.sp), and the sparam testbench prints it at each corner: Ls reads 4.92 ohm at tt, 4.40 at ss_cold, 6.93 at ss_hot, 2.98 at ff_cold and 4.69 at ff_hot, as sizing/spirals.txt computes from the kit's files.
+Lg is a real part in every testbench (benches/board.sp): a wire-wound 0402 chip inductor, whose 0.16 pF of winding capacitance self-resonates it near 2.2 GHz, with its nominal lowered to 31.2 nH so that it acts as the tuned 37.3 nH at 915 MHz, and its series loss set for Q 40 there. Lg was 39.5 nH until the input loop's redraw added capacitance at the gate and moved the input's resonance down to 895 MHz. The model reads its capacitance like the other application elements. The spirals' series loss is the kit's metal5 resistor (circuits/spiral.sp), and the sparam testbench prints it at each corner: Ls reads 4.92 ohm at tt, 4.40 at ss_cold, 6.93 at ss_hot, 2.98 at ff_cold and 4.69 at ff_hot, as sizing/spirals.txt computes from the kit's files.
 
 At the eleven crossings of `make crossings` without the package (process, supply, temperature and passives combined as the locked corners do not, and both spirals' shunt capacitance at 1.5 and 0.67 times its estimate) every row holds, with K from pad_in at least 2.33 (ff_cold with 1.5 times the capacitance, 2.80 GHz), S11 at most -13.9 dB (ss_hot with 0.67 times), and gain at least 19.2 dB and the noise figure at most 3.41 dB (ss_hot with 1.5 times). Only the stretch noise row misses there, at 2.54 dB at tt with 1.5 times the capacitance.
 
@@ -83,18 +84,20 @@ Shares of the added noise at 915 MHz from the noise testbench, grouped by the ne
 
 | contributor | tt | ss_hot |
 |---|---|---|
-| M1 | 40.3% | 38.9% |
-| load (Ld, Rdq, Rout, mixer) | 19.5% | 23.6% |
-| Lg | 15.5% | 12.3% |
-| M2 | 11.9% | 13.4% |
-| Ls | 6.5% | 6.7% |
-| src damper, both sections | 5.1% | 4.2% |
-| Rfeed | 1.2% | 0.8% |
-| rest of the bias | 0.14% | 0.11% |
+| M1 | 43.1% | 41.1% |
+| load (Ld, Rdq, Rout, mixer) | 19.6% | 23.8% |
+| Lg | 14.1% | 11.3% |
+| M2 | 11.7% | 13.3% |
+| Ls | 5.8% | 6.0% |
+| src damper, both sections | 4.6% | 3.8% |
+| Rfeed | 1.0% | 0.7% |
+| rest of the bias | 0.09% | 0.07% |
+
+In the wired noise testbench the input loop's 0.989 ohm takes 2.5% of the added noise at tt and 2.0% at ss_hot.
 
 ### Noise model
 
-The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.008 dB at tt and 0.012 dB at worst (ff_hot). The model leaves out the rest of the bias (0.14% of the added noise at tt). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.33 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
+The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.003 dB at tt and 0.008 dB at worst (ff_hot). The model leaves out the rest of the bias (0.09% of the added noise at tt). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.33 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
 
 ![Gain and S11 over the corners](doc/img/gain_s11.png)
 ![Noise figure over the corners](doc/img/noise_figure.png)
@@ -107,20 +110,52 @@ The curves come from `make plots` on the extracted core, and the noise figure's 
 
 ![lna_core layout](doc/img/lna_core_layout.png)
 
-The drawn core (lna_core) holds every device of lna_input, lna_cascode, lna_load, lna_bias and lna_decap in 30,990 um² (lna_core.area_um2 from `signoff run signoff/lna_core.toml`). Ls, Ld, Lg and the pad stay outside, and src and tank are pins for the spirals. M1's 44 fingers and MR share one row with MR at the centre and dummies at both ends, and M2 and MC share the row above in the same way. Cex sits beside M1, and Cin's bottom plate (metal3) is on the pad side. The decoupling fills the right-hand side, ten rows of MOS fingers with a MIM above them, fed through Rdec from a VDD bar beside the core's VSS spine. A VSS tap ring surrounds the core and the decoupling, and every n-well is tied to VDD. `make layout` runs layout/lna_core.py (gdstk), which writes build/gds/lna_core.gds, and `make layout-image` renders the picture above from it with KLayout.
+The drawn core (lna_core) holds every device of lna_input, lna_cascode, lna_load, lna_bias and lna_decap in 39,039 um² (lna_core.area_um2 from `signoff run signoff/lna_core.toml`). Ls, Ld, Lg and the pad stay outside, and src and tank are pins for the spirals. M1's 88 fingers and MR's two share one row with MR at the centre and dummies at both ends, and M2 and MC share the row above in the same way. Cin's bottom plate (metal3) is on the pad side. The decoupling fills the right-hand side, ten rows of MOS fingers with a MIM above them, fed through Rdec from a VDD bar beside the core's VSS spine. A VSS tap ring surrounds the core and the decoupling, and every n-well is tied to VDD. `make layout` runs layout/lna_core.py (gdstk), which writes build/gds/lna_core.gds, and `make layout-image` renders the picture above from it with KLayout.
+
+### Input loop
+
+The input loop is drawn for low resistance, since Magic extracts capacitance only and nfet_01v8 has no gate resistance, so no extracted testbench would see it. Cin's top plates feed the left end of a 7 um metal3 and metal4 gate bus under M1, which feeds the lower gate bar along its whole length, and rails up both ends of the row feed the upper bar. Each bar starts 0.075 um from the diffusion and carries seven rows of poly contacts. The upper bar is strapped in metal1 alone, because metal2 and metal3 over it coupled 8 fF from the gate to the x bridges. M1's sources are gathered in metal3 to metal5 over the lower part of the row and taken at the middle down a 14 um metal5 strap to the src pin, and the drains leave by a metal2 plate over the upper part and two metal4 bridges an island over the upper bar to M2. Cex sits under the ring beside the src strap, and Rfeed and its bypass switches sit under the ring at the gate bus's fed end, so the gate never enters the bias channel. Ls lands on two metal5 plates below M1's centre, src and vss 1.6 um apart, and the vss plate, the core's vss pin, runs to the decoupling's metal4 through a via4 array.
+
+`make layout` prints the resistance of each segment of the loop from the drawn shapes, with the sheet and contact resistances that it reads from Magic's tech file in the kit, and writes their sum to build/gds/lna_core_wiring.spice for the wired noise testbench. A strip loaded evenly and fed from one end counts a third of its end-to-end resistance, and one fed from both ends or the middle a twelfth. Cuts are counted as drawn. Each finger end reaches the poly contacts of its own slice of the bar, one finger pitch wide, through the poly between the diffusion and the bar and between the contact rows.
+
+| segment | ohm |
+|---|---|
+| pad route, Cin's bottom plate from the pad along its left edge | 0.016 |
+| Cin's top plates from their right edge, and their contacts | 0.016 |
+| Cin to the gate bus, metal4 | 0.020 |
+| gate bus, rails and bar straps, the two bars in parallel | 0.073 |
+| finger ends, neck and seven rows of poly contacts, both ends in parallel | 0.286 |
+| gate poly, 88 fingers of 2.75 um contacted at both ends | 0.418 |
+| src strips, metal1 and their via1 and via2 | 0.057 |
+| src bus over the row, metal3 to metal5, gathered at the middle | 0.068 |
+| src strap down to Ls's pin, metal5 | 0.033 |
+| Ls's return to the vss pin, metal5 | 0.002 |
+| input_loop_ohm | 0.989 |
+
+The gate poly worked by hand: poly is 48.2 ohm a square in Magic's tech file, so a finger of 2.75 by 0.3 um is 442 ohm end to end and 36.8 ohm contacted at both ends, and the 88 fingers in parallel give 0.418 ohm, as printed.
+
+The RF returns each have their own path to the vss pin, from the same function:
+
+| return | ohm |
+|---|---|
+| Ctune's bottom plate, metal3 to the spine, then the decoupling's metal4 and the vss plate | 0.72 |
+| Cdamp and Cdamp2's bottom plate, the same way | 0.33 |
+| the decoupling, via4 and the vss plate | 0.29 |
+| the damper's src heads to Ls's pin, metal5 | 0.75 |
+| Cex's bottom plate to Ls's pin, metal5 | 0.63 |
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| pad_in | input | RF input at the chip pad, fed from the 50 ohm port through the off-chip Lg (39.5 nH, Q 40) |
+| pad_in | input | RF input at the chip pad, fed from the 50 ohm port through the off-chip Lg (37.3 nH at 915 MHz, Q 40) |
 | out | output | to the mixer input (250 fF and 2 kohm), AC coupled inside the IP |
 | iref | input | 10 uA reference current, sunk by the IP, pin near 1.1 V |
 | en | input | enable, active high, 1.8 V CMOS |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 
-The drawn core adds src and tank, the pins of Ls and Ld.
+The drawn core adds src and tank, the pins of Ls and Ld. src and the core's vss are metal5 plates below M1's centre, 1.6 um apart, where Ls lands.
 
 ## Use
 
@@ -135,7 +170,7 @@ Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of
 
 ## Sign-off
 
-signoff is a required tool, and its last line decides: only SIGNOFF PASS is signed off. signoff/lna_core.toml (kind analog) signs off the drawn core: DRC in Magic and KLayout, LVS in Magic and netgen, extraction, the powerdown row on the core alone and the replica gate fault. It prints SIGNOFF PASS. signoff/lna.toml (kind models) runs every testbench of the whole amplifier on the extracted core and the two circuit faults. It prints SIGNOFF OPEN while any row, part or fault is listed in signoff/pending. On that list today is the Cex fault's entry aimed at the s11 row, which that row does not catch after three Cex sizes (see doc/failures.rst). The same patch fails the ctot row (fault_cex_tenth_ctot).
+signoff is a required tool, and its last line decides: only SIGNOFF PASS is signed off. signoff/lna_core.toml (kind analog) signs off the drawn core: DRC in Magic and KLayout, LVS in Magic and netgen, extraction, the powerdown row on the core alone and the replica gate fault. It prints SIGNOFF PASS. signoff/lna.toml (kind models) runs every testbench of the whole amplifier on the extracted core and the two circuit faults. It prints SIGNOFF OPEN while any row, part or fault is listed in signoff/pending. Beside the specification's rows it holds the project's own: the wired noise figure, K and abs(Δ) from pad_in, the peak supply current, the DC current into the mixer and the model's gate-source capacitance. On that list today is the Cex fault's entry aimed at the s11 row, which that row does not catch after three Cex sizes (see doc/failures.rst). The same patch fails the ctot row (fault_cex_tenth_ctot).
 
 ## Layout of the tree
 
