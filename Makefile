@@ -44,7 +44,7 @@ CROSSINGS = ff_low_supply_hot ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc
   tt_shunt_high tt_shunt_low ff_cold_shunt_high ff_cold_shunt_low ss_hot_shunt_high ss_hot_shunt_low
 PACKAGE_CROSSINGS = tt_package_vss300p ss_cold_package_vss300p ff_cold_package_vss300p \
   tt_package_vss600p ss_cold_package_vss600p ff_cold_package_vss600p tt_package_vss1n tt_package_vdd2n \
-  ff_cold_package_vss900p ff_cold_package_vss1n ff_cold_package_vss700p_vdd300p ff_cold_package_vss800p_vdd300p
+  ff_cold_package_vss800p ff_cold_package_vss900p ff_cold_package_vss500p_vdd300p ff_cold_package_vss600p_vdd300p
 CROSSING_BENCHES = sparam noise enable powerdown function model
 
 # the model testbench simulates the core without the package

@@ -318,8 +318,8 @@ def write_table(path, corners, benches, rows, lines, entries, no_package=()):
         "In the locked corners and the other crossings the package is ideal. "
         "At tt, ss_cold and ff_cold the package has 1 nH at the pad and the supply with 0.3 or 0.6 nH "
         "in vss, two more cases at tt raise vss to 1 nH and the supply to 2 nH, and four at ff_cold, "
-        "the corner with the least margin, bracket the ground inductance at which K from pad_in "
-        "falls to 1, with 1 nH and with 0.3 nH in vdd. The last of each pair is expected to miss. "
+        "the corner with the least margin, bracket the ground inductance that K from pad_in and "
+        "the match tolerate, with 1 nH and with 0.3 nH in vdd. The last of each pair is expected to miss. "
         "The mixer load, the reference current and the enable driver are returned to the chip's vss, "
         "and the outputs are measured against it. "
         "Each testbench runs once at each crossing with fixed seeds and no mismatch." + skipped,

@@ -52,15 +52,15 @@ Every figure below is from the extracted core unless it is marked schematic. The
 | model noise figure against .noise, 915 MHz | 0.5 dB max | 0.003 dB | 0.008 dB | ff_hot | model |
 | gate-source capacitance read by the model (own row) | 385 to 450 fF | 402 fF | 390 fF | ff_hot | model |
 
-The rows marked as the project's own are not in the specification. The wired noise row repeats the noise testbench with the input loop's metal resistance (input_loop_ohm, 0.989 ohm as `make layout` prints it) as a resistor between Lg and pad_in, since the extraction holds no resistance. There an ohm costs about 1.8 to 1.9 times what it costs at M1's gates, so that figure is an upper bound on silicon's, and the noise testbench's own figure a lower one. The stretch noise row at typical is missed by 0.05 dB since the input loop's redraw, which moved the noise figure up by 0.07 dB at tt (doc/failures.rst). The peak supply current row exists because a capless supply regulator must absorb the start-up surge. The ctot row holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The two stability rows from pad_in judge the IP alone: K does not change under a lossless embedding, so K from pad_in is what the IP promises on any board, while the locked row from rf_in also counts the board inductor's loss. abs(Δ) peaks near 10 MHz, where the two-port is almost lossless and abs(Δ) sits within 0.001 of 1. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the board and package figures, the noise model, a receiver budget and the area.
+The rows marked as the project's own are not in the specification. The wired noise row repeats the noise testbench with the input loop's metal resistance (input_loop_ohm, 0.989 ohm as `make layout` prints it) as a resistor between Lg and pad_in, since the extraction holds no resistance. There an ohm costs about 1.8 to 1.9 times what it costs at M1's gates, so that figure is an upper bound on silicon's, and the noise testbench's own figure a lower one. The stretch noise row at typical is missed by 0.05 dB since the input loop's redraw, which moved the noise figure up by 0.07 dB at tt and 0.06 dB at ss_hot (doc/failures.rst). The peak supply current row exists because a capless supply regulator must absorb the start-up surge. The ctot row holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The two stability rows from pad_in judge the IP alone: K does not change under a lossless embedding, so K from pad_in is what the IP promises on any board, while the locked row from rf_in also counts the board inductor's loss. abs(Δ) peaks near 10 MHz, where the two-port is almost lossless and abs(Δ) sits within 0.001 of 1. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the board and package figures, the noise model, a receiver budget and the area.
 
 ### Board inductor, spiral loss and package
 
 Lg is a real part in every testbench (benches/board.sp): a wire-wound 0402 chip inductor, whose 0.16 pF of winding capacitance self-resonates it near 2.2 GHz, with its nominal lowered to 31.2 nH so that it acts as the tuned 37.3 nH at 915 MHz, and its series loss set for Q 40 there. Lg was 39.5 nH until the input loop's redraw added capacitance at the gate and moved the input's resonance down to 895 MHz. The model reads its capacitance like the other application elements. The spirals' series loss is the kit's metal5 resistor (circuits/spiral.sp), and the sparam testbench prints it at each corner: Ls reads 4.92 ohm at tt, 4.40 at ss_cold, 6.93 at ss_hot, 2.98 at ff_cold and 4.69 at ff_hot, as sizing/spirals.txt computes from the kit's files.
 
-At the eleven crossings of `make crossings` without the package (process, supply, temperature and passives combined as the locked corners do not, and both spirals' shunt capacitance at 1.5 and 0.67 times its estimate) every row holds, with K from pad_in at least 2.33 (ff_cold with 1.5 times the capacitance, 2.80 GHz), S11 at most -13.9 dB (ss_hot with 0.67 times), and gain at least 19.2 dB and the noise figure at most 3.41 dB (ss_hot with 1.5 times). Only the stretch noise row misses there, at 2.54 dB at tt with 1.5 times the capacitance.
+At the eleven crossings of `make crossings` without the package (process, supply, temperature and passives combined as the locked corners do not, and both spirals' shunt capacitance at 1.5 and 0.67 times its estimate) every locked row holds, with K from pad_in at least 3.45 (ff_cold with 1.5 times the capacitance, 2.74 GHz), S11 at most -11.95 dB (ss_hot with 0.67 times), and gain at least 19.3 dB and the noise figure at most 3.47 dB (ss_hot with 1.5 times). Only the stretch noise row misses there, at 2.53 and 2.60 dB at tt with 0.67 and 1.5 times the capacitance.
 
-`make crossings` also runs the amplifier with bond wires: 1 nH in series with pad_in, 1 nH in vdd and 0.3 or 0.6 nH in vss (a downbond) at tt, ss_cold and ff_cold, at tt with 1 nH in vss or 2 nH in vdd, and at ff_cold with 0.7 to 1 nH in vss, with the mixer load and the second port returned to the chip's vss. With 1 nH in vdd and up to 0.6 nH in vss every row holds at the three corners, with K from pad_in at least 1.84 (ff_cold, 412 MHz, where the decoupling rings with the bond wires), S11 at most -12.7 dB and the noise figure at most 0.04 dB above the ideal package's. ff_cold has the least margin: K from pad_in falls to 1 between 0.9 and 1 nH in vss with 1 nH in vdd (1.02 and 0.85), and between 0.7 and 0.8 nH with 0.3 nH in vdd (1.13 and 0.94), so the datasheet allows 0.9 and 0.7 nH of ground inductance. The two cases past those limits are the only misses of the 408 rows in doc/crossings.rst, beside the stretch noise row at the tt crossings (2.51 to 2.54 dB against 2.5 dB), which gates nothing. The datasheet's package table gives each case.
+`make crossings` also runs the amplifier with bond wires: 1 nH in series with pad_in, 1 nH in vdd and 0.3 or 0.6 nH in vss (a downbond) at tt, ss_cold and ff_cold, at tt with 1 nH in vss or 2 nH in vdd, and at ff_cold with 0.8 and 0.9 nH in vss and 1 nH in vdd, or 0.5 and 0.6 nH in vss and 0.3 nH in vdd, with the mixer load and the second port returned to the chip's vss. With 1 nH in vdd and up to 0.6 nH in vss every row holds at the three corners, with K from pad_in at least 1.74 (ff_cold, 412 MHz, where the decoupling rings with the bond wires), S11 at most -12.1 dB and the noise figure at most 0.03 dB above the ideal package's. ff_cold has the least margin. With 1 nH in vdd, K from pad_in is 1.14 at 0.8 nH in vss and 0.94 at 0.9 nH, and with 0.3 nH in vdd S11 is -10.04 dB at 0.5 nH and -9.82 dB at 0.6 nH, so the datasheet allows 0.8 and 0.5 nH of ground inductance, down from 0.9 and 0.7 nH before the input loop's redraw. The two cases past those limits are the only misses of the 408 rows in doc/crossings.rst, beside the stretch noise row at the six tt crossings (2.53 to 2.60 dB against 2.5 dB), which gates nothing. The datasheet's package table gives each case.
 
 ### From schematic to extracted
 
@@ -97,7 +97,7 @@ In the wired noise testbench the input loop's 0.989 ohm takes 2.5% of the added 
 
 ### Noise model
 
-The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.003 dB at tt and 0.008 dB at worst (ff_hot). The model leaves out the rest of the bias (0.09% of the added noise at tt). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.33 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
+The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.003 dB at tt and 0.008 dB at worst (ff_hot). The model leaves out the rest of the bias (0.09% of the added noise at tt). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.48 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
 
 ![Gain and S11 over the corners](doc/img/gain_s11.png)
 ![Noise figure over the corners](doc/img/noise_figure.png)
