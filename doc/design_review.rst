@@ -152,13 +152,13 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
      - A real 0402 chip inductor for Lg has 0.16 pF across it. With its nominal lowered to 32.7 nH so that it acts as 39.5 nH at 915 MHz, K from rf_in fell to 1.04 at tt and 0.87 at ss_cold, and K from pad_in to 0.77 at ss_cold, near 4.1 GHz, since the capacitance bypasses Lg's series loss that had given K its margin.
      - Lg in benches/board.sp carries the part's winding capacitance, its nominal chosen for 39.5 nH and Q 40 at 915 MHz. The damper was split into two sections (DR-13) and a 20 ohm res_generic_po (Rout) put between Cout and out, which gives the output port its own loss. The three other tries are in doc/failures.rst. Cost against the first signed-off core: 0.15 dB of noise figure at tt, of which 0.01 dB is the real Lg and the spiral loss.
      - stability row (K from rf_in), and the project's stability_pad (K from pad_in) and delta_pad rows, at every corner and in the 30 samples. make crossings.
-     - Met. K from rf_in at least 6.78 (ff_cold), from pad_in at least 5.10 (ff_cold) and 7.75 over the samples, abs(Δ) at most 0.99913 (ss_cold, 10 MHz, where the two-port is nearly lossless). At the crossings without the package K from pad_in is at least 2.33 (ff_cold_shunt_high).
+     - Met on the redrawn core. K from rf_in at least 6.30 (ff_cold), from pad_in at least 5.37 (ff_cold) and 6.96 over the samples, abs(Δ) at most 0.99913 (ss_cold, 10 MHz, where the two-port is nearly lossless). At the crossings without the package K from pad_in is at least 3.45 (ff_cold_shunt_high).
    * - DR-24
      - high
      - With 1 nH in vss and vdd and no decoupling on chip, K was -0.08 at 1.75 GHz and S11 -8.6 dB at tt. Lightly damped decoupling resonates with the bond wires, and 20 pF with 1 ohm gave K from pad_in of -0.07 at ff_cold.
      - lna_decap (78.8 pF of nfet_01v8 gate with 21.4 pF of MIM above it, in series with 2 ohm of res_generic_po) is drawn in the core, which puts the ring with the package near 400 MHz and damps it. Every testbench feeds the amplifier through a package subcircuit, ideal in the locked runs, with the mixer, the reference and the enable driver returned to the chip's vss.
      - make crossings, twelve package cases at tt, ss_cold and ff_cold with 1 nH at the pad, every row recorded.
-     - With 1 nH in vdd and up to 0.6 nH in vss every row holds: K from pad_in at least 1.84 (ff_cold, 412 MHz), S11 at most -12.7 dB, noise figure 2.51 dB at tt. K from pad_in falls to 1 between 0.9 and 1 nH in vss at ff_cold with 1 nH in vdd (1.02 and 0.85), and between 0.7 and 0.8 nH with 0.3 nH in vdd (1.13 and 0.94). The datasheet states these limits.
+     - With 1 nH in vdd and up to 0.6 nH in vss every row holds: K from pad_in at least 1.74 (ff_cold, 412 MHz), S11 at most -12.1 dB, noise figure 2.56 dB at tt (redrawn core). At ff_cold with 1 nH in vdd, K from pad_in is 1.14 at 0.8 nH in vss and 0.94 at 0.9 nH, and with 0.3 nH in vdd S11 is -10.04 dB at 0.5 nH and -9.82 dB at 0.6 nH. The datasheet states these limits, which were 0.9 and 0.7 nH before the input loop's redraw.
    * - DR-25
      - medium
      - The gate carries 70.5 fF to nets other than pad against a 10 fF estimate, 19.6 fF of it from its route through the bias channel, and x metal lies over M1's gate bar.

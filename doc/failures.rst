@@ -195,3 +195,8 @@ Loop resistance floored by the gate's poly contacts
 ---------------------------------------------------
 
 The plan's estimate of the gate poly counted each finger as a twelfth of its end-to-end resistance and left out the contacts. A poly contact is 152 ohm, and a finger end reaches only the contacts of its own 0.59 um slice of the bar, through the poly between the diffusion and the bar and between the contact rows. With four rows the 88 finger ends come to 0.34 ohm, against 0.13 ohm when every contact of the bars is taken in parallel, so the first count of 0.94 ohm was in fact 1.06 ohm. The bars now start 0.075 um from the diffusion, carry seven rows of contacts, and the layout script counts each finger end's neck and contact rows.
+
+Package tolerance lower after the input loop's redraw
+-----------------------------------------------------
+
+The crossings rerun on the redrawn core (make crossings, extracted, ff_cold) found K from pad_in at 0.94 with 0.9 nH in vss and 1 nH in vdd, where it had been 1.02, and S11 at -9.69 dB with 0.7 nH in vss and 0.3 nH in vdd. The larger gate capacitance and the shorter Lg leave the match more sensitive to the bond wires. No circuit change was made, the four ff_cold package cases were moved to bracket the new limits (0.8 and 0.9 nH with 1 nH in vdd, 0.5 and 0.6 nH with 0.3 nH in vdd), and the datasheet now allows 0.8 and 0.5 nH of ground inductance.
