@@ -199,4 +199,4 @@ The plan's estimate of the gate poly counted each finger as a twelfth of its end
 Package tolerance lower after the input loop's redraw
 -----------------------------------------------------
 
-The crossings rerun on the redrawn core (make crossings, extracted, ff_cold) found K from pad_in at 0.94 with 0.9 nH in vss and 1 nH in vdd, where it had been 1.02, and S11 at -9.69 dB with 0.7 nH in vss and 0.3 nH in vdd. The larger gate capacitance and the shorter Lg leave the match more sensitive to the bond wires. No circuit change was made, the four ff_cold package cases were moved to bracket the new limits (0.8 and 0.9 nH with 1 nH in vdd, 0.5 and 0.6 nH with 0.3 nH in vdd), and the datasheet now allows 0.8 and 0.5 nH of ground inductance.
+The crossings rerun on the redrawn core (make crossings, extracted, ff_cold) found K from pad_in at 0.94 with 0.9 nH in vss and 1 nH in vdd, where it had been 1.02, and S11 at -9.69 dB with 0.7 nH in vss and 0.3 nH in vdd. The larger gate capacitance and the shorter Lg leave the match more sensitive to the bond wires. No circuit change was made. The four ff_cold package cases were moved to bracket the new limits (0.8 and 0.9 nH with 1 nH in vdd, 0.5 and 0.6 nH with 0.3 nH in vdd), and the datasheet now allows 0.8 and 0.5 nH of ground inductance.
