@@ -7,9 +7,9 @@ xcin2 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin3 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin4 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* added gate-source cap, 45 ff or 9% of ctot (0.49 pf with cgs and miller cgd).
-* kept small, since a larger ctot needs a larger ls, which brings more capacitance to src
-* and more noise from m1
+* added gate-source cap, 18 ff. the drawn gate wiring adds 39 ff of its own to src, and
+* the model reads ctot as 402 ff at tt. kept small, since a larger ctot needs a larger ls,
+* which brings more capacitance to src and more noise from m1
 xcex gate src sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 
 * m1, 88 fingers of 2.75/0.3 at 5 ua each: gm/id 19, gm 8.4 ms, cgs 0.33 pf (make gmid).

@@ -555,7 +555,7 @@ def array(d, xc, y):
     d.box("m2", vg_x - 0.15, ring[1] - 1.0, vg_x + 0.15, b + 1.3)
     d.box("m2", iref_x - 0.15, ring[1] - 1.0, iref_x + 0.15, mc_via[1] + 0.16)
     d.box("m3", upper["x0"] - 0.3, b + 1.6, upper["x1"] + 0.3, b + M2_W)
-    geometry = dict(bars=bars, bus=bus, rail=RAIL, top=top, src=src, src_m5=src_m5, bridges=bridges,
+    geometry = dict(bars=bars, bus=bus, top=top, src=src, src_m5=src_m5,
                     islands=[active_span(lower, "gate", island) for island in (0, 2)])
     return dict(lower=lower, upper=upper, ring=ring, bus=bus, src=src, src_m5=src_m5,
                 gate=(left + 1.0, (bus[1] + bus[3]) / 2), vcas=(vcas_right, band_y(upper, 1) + BAND / 2),
@@ -609,7 +609,7 @@ def input_caps(d, arr):
     feed = (near[0][2] - inset, min(u[1] for u in near) + inset, ring[0] + 0.5, max(u[3] for u in near) - inset)
     d.box("m4", *feed)
     d.box("m4", feed[2] - 1.0, bus[1], bus[0] + RAIL, bus[3])
-    return dict(cex=cex, tab=tab, cin=plate, feed=feed, units=list(units.values()), gate_down=(feed[0] + 1.0, feed[1]))
+    return dict(cex=cex, tab=tab, cin=plate, feed=feed, units=list(units.values()))
 
 
 def load(d, arr):
