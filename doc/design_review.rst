@@ -170,7 +170,7 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
      - Ctune and Cdamp return through about 30 ohm of a 0.5 um metal1 ring, which no extracted testbench sees.
      - The core's vss pin is a metal5 plate below M1, beside Ls's src pin, joined to the decoupling's metal4 by a via4 array. Ctune's and the dampers' bottom plates reach the VSS spine in metal3 as wide as the capacitors, and from there the decoupling's metal4 and the vss plate carry them to the pin. Cex and the dampers' src ends reach Ls's pin in metal5.
      - The layout script's own calculation from the drawn shapes and Magic's sheet and contact resistances, printed by make layout and tabled in the README's layout section.
-     - Done. Ctune 0.72 ohm, Cdamp and Cdamp2 0.33 ohm, the decoupling 0.29 ohm, the dampers' src heads 0.75 ohm and Cex 0.63 ohm, each under 1 ohm.
+     - Done. Ctune 0.72 ohm, Cdamp and Cdamp2 0.33 ohm, the decoupling 0.29 ohm, the dampers' src heads 0.75 ohm and Cex 0.62 ohm, each under 1 ohm.
    * - DR-27
      - medium
      - The spirals kept Q 6 at every corner, while the met5 sheet resistance is 1.26 times typical at the high corner and 1.19 times at 85 C. At ss_hot with that loss the noise figure was 3.17 dB against 2.96 dB.

@@ -1079,9 +1079,9 @@ def input_loop(d, arr, caps, damp, out, supply, strap, vss_plate, edge):
 
     # the upper bar's metal1 strap is fed at each island's outer end
     top = g["top"]
-    island = g["islands"][0][1] - g["islands"][0][0]
+    reach = g["islands"][0][1] - bus[0]
     rail_ohm = sheet("m3", "m4") * (top[1] - bus[3]) / RAIL / 2
-    strap_ohm = rs["m1"] * (island + 2.4) / (top[3] - top[1]) / 3 / 2
+    strap_ohm = rs["m1"] * reach / (top[3] - top[1]) / 3 / 2
     lower_path = bus_ohm + strap_cuts(-1, ("mcon", "via", "via2"))
     upper_path = bus_ohm + rail_ohm + strap_ohm + strap_cuts(1, ("mcon",))
     loop.append(("gate bus, rails and bar straps, the two bars in parallel", parallel(lower_path, upper_path)))
@@ -1136,7 +1136,7 @@ def input_loop(d, arr, caps, damp, out, supply, strap, vss_plate, edge):
                     cuts("via4", [(h[0], h[1], h[0] + 3.2, h[3]) for h in heads]) + across
                     + rs["m5"] * ((src_m5[1] + src_m5[3]) / 2 - strap[1] - 0.8) / (strap[2] - strap[0])))
     cex, tab = caps["cex"], caps["tab"]
-    returns.append(("Cex's bottom plate to Ls's pin", rs["m3"] * 1.0 / (tab[3] - tab[1])
+    returns.append(("Cex's bottom plate to Ls's pin", rs["m3"] * (tab[0] - cex[2]) / (tab[3] - tab[1])
                     + cuts("via3", [tab]) + cuts("via4", [tab])
                     + rs["m5"] * max(0.0, (tab[1] + tab[3]) / 2 - strap[1] - 0.8) / (strap[2] - strap[0])))
     return dict(loop=loop, returns=returns)

@@ -142,7 +142,7 @@ The RF returns each have their own path to the vss pin, from the same function:
 | Cdamp and Cdamp2's bottom plate, the same way | 0.33 |
 | the decoupling, via4 and the vss plate | 0.29 |
 | the damper's src heads to Ls's pin, metal5 | 0.75 |
-| Cex's bottom plate to Ls's pin, metal5 | 0.63 |
+| Cex's bottom plate to Ls's pin, metal5 | 0.62 |
 
 ## Pins
 
