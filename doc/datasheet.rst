@@ -278,7 +278,7 @@ Minimum and maximum are over the five corners, and the corner is named beside ea
 
 K from pad_in is the IP's own stability: K does not change under a lossless embedding, so it holds on any lossless board, while K from rf_in also counts Lg's loss. abs(Δ) peaks near 10 MHz at every corner, where the pad's Cin and the output's Cout are near opens and the two-port is almost lossless, so it sits within 0.001 of 1 there by its structure and is no margin. Above 100 MHz it is well below 1, and K carries the verdict. At every corner the peak supply current comes at the disable edge, and the peak during start-up is 0.51 mA at tt and at most 0.61 mA at ff_cold (same runs, from the waveform). The DC current into the mixer is the average of 1.2e-10 V or less across its 2 kohm, far below ngspice's 1 uV voltage tolerance, so it reads as zero.
 
-The wired noise figure holds the project's nf_wired row (3.5 dB at most over the band) at every corner, with the least margin at ss_hot (3.4955 dB). There the loop's 0.989 ohm takes 2.0% of the added noise, and at tt 2.5%. Without it, the noise figure at tt misses the 2.5 dB stretch row (nf_typical) at 2.547 dB. That row gates nothing.
+The wired noise figure holds the project's nf_wired row (3.5 dB at most over the band) at every corner, with the least margin at ss_hot (3.4956 dB). There the loop's 0.989 ohm takes 2.0% of the added noise, and at tt 2.5%. Without it, the noise figure at tt misses the 2.5 dB stretch row (nf_typical) at 2.547 dB. That row gates nothing.
 
 Available input power is referred to the 50 ohm port. M2 is rated 1.8 V, and its peak drain-source voltage reaches 3.08 V at -2 dBm (extracted), because the tank swings far above VDD once the input passes about -18 dBm. Inputs above -17.9 dBm overstress M2 even though the gain has not yet compressed by 1 dB. The schematic's compression figures were not rerun after the input loop's redraw and belong to the schematic before it (M1 in 44 fingers of 5.5 um, Cex 45 fF). That run used Lg at 39.5 nH, which suited the extracted core of that time, so its input was off tune and its small-signal gain was 21.7 dB against the extracted core's 24.6 dB. The extracted core's small-signal gain is now 24.8 dB.
 

@@ -236,7 +236,7 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
      - The gate's wiring resistance, about 12 to 17 ohm as drawn by hand calculation, is in no testbench, and costs about 0.04 dB of noise figure per ohm at M1's gates.
      - M1 is 88 fingers of 2.75 um, on gate bars 0.075 um from the diffusion with seven rows of poly contacts, the lower bar fed along its length by a metal3 and metal4 bus and the upper one through rails at both ends. src is gathered over the row in metal3 to metal5 and taken at the middle to Ls's pin in metal5. The layout script computes each segment from its shapes and the kit's resistances, finger ends included (doc/failures.rst), and writes the sum for the wired noise testbench (noise_wired), which puts it between Lg and pad_in, and a project row (nf_wired) holds that figure at 3.5 dB.
      - make layout (input_loop_ohm), the noise_wired testbench and the nf_wired row at every corner, and the cost of 3 ohm on the board side of the pad against 3 ohm at M1's gates (noise testbench, schematic, signoff sim --schematic).
-     - Done. input_loop_ohm = 0.989. Wired noise figure 2.64 dB at tt, 1.96 dB at ss_cold, 3.50 dB at ss_hot, 1.79 dB at ff_cold and 3.19 dB at ff_hot, against 2.55, 1.89, 3.40, 1.71 and 3.10 dB without it. 3 ohm at the pad costs 1.85, 1.92 and 1.78 times what it costs at M1's gates at tt, ss_hot and ff_cold (0.218 against 0.118 dB at tt), so the wired figure is an upper bound. The nf_wired row holds at ss_hot with 0.005 dB to spare.
+     - Done. input_loop_ohm = 0.989. Wired noise figure 2.64 dB at tt, 1.96 dB at ss_cold, 3.50 dB at ss_hot, 1.79 dB at ff_cold and 3.19 dB at ff_hot, against 2.55, 1.89, 3.40, 1.71 and 3.10 dB without it. 3 ohm at the pad costs 1.85, 1.92 and 1.78 times what it costs at M1's gates at tt, ss_hot and ff_cold (0.218 against 0.118 dB at tt), so the wired figure is an upper bound. The nf_wired row holds at ss_hot with 0.004 dB to spare.
    * - DR-38
      - medium
      - Seven fingers on the tank leave low gain above 10 dB at the cold corners, since high gain reaches 27.07 dB at ff_cold.
