@@ -69,6 +69,8 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%: layout
 	    grep "^$* $$corner:" >> build/crossings/$*.txt; \
 	done; true
 
+PLOT_TEMPERATURES = -40,-20,0,27,50,70,85
+
 plots: layout
 	rm -rf build/plots
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do for bench in sparam noise enable model; do \
@@ -79,6 +81,8 @@ plots: layout
 	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --samples 0 > /dev/null
 	mkdir -p build/plots/p1db
 	cp -r build/signoff/lna.sim.p1db/spec/p1db/tt build/plots/p1db/tt
+	$(SIGNOFF) sim $(CONFIG) enable --corner tt --samples 0 --at temp=$(PLOT_TEMPERATURES) > /dev/null
+	cp -r build/signoff/lna.sim.enable/spec/enable build/plots/temperature
 	$(PYTHON) doc/plots.py
 
 CORNERS = tt ss_cold ss_hot ff_cold ff_hot

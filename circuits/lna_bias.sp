@@ -7,8 +7,11 @@
 xrshift iref vg vss sky130_fd_pr__res_high_po w=0.35 l=40
 * one finger of m2
 xmc vg iref replica vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* two fingers of m1, ratio 44, drain shared between them
-xmr replica vg vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.3 nf=2 ad=0.8 as=1.6 pd=0.58 ps=1.16
+* two fingers of 2.29 um against m1's 88 of 2.75 um, ratio 52.8, so the core draws 1.2 times what
+* 44 matched fingers would. narrower rather than fewer, since the same bin of the model covers both
+* widths. the drain is shared between them, and dummies each side give the fingers the average
+* diffusion stress of m1's (mirror testbench)
+xmr replica vg vss vss sky130_fd_pr__nfet_01v8 w=4.58 l=0.3 nf=2 ad=0.664 as=1.328 pd=0.58 ps=1.16
 
 * cascode bias filter
 xrcas iref vcas vss sky130_fd_pr__res_high_po w=1 l=30
@@ -74,17 +77,17 @@ xbypass_n vg bypass gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=
 xbypass_p vg bypass_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * start-up boost
-* during the window rboost feeds vg from vdd, and five extra fingers of m1's size sink
+* during the window rboost feeds vg from vdd, and five extra fingers of mr's size sink
 * the boost, so vg heads for a level near its final one rather than for vdd. the core current
 * then stays close to its final value, and little is left for the replica to settle once the
 * window closes. vcas still has no precharge, since the window is long enough for the
 * reference and rshift to fill it
-* l=0.3, since a 0.15 um switch leaks into vg at ff_hot and the core multiplies that by 44
+* l=0.3, since a 0.15 um switch leaks into vg at ff_hot and the core multiplies that by 53
 xboost_p boost precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 21 kohm, which with the switch's 3.5 kohm gives about 45 ua at the end of the window at tt
 xrboost boost vg vss sky130_fd_pr__res_high_po w=0.35 l=20
 * five fingers each as wide as mr, so they and mr carry about (10 + 45)/6 ua each during the window
-xsink vg vg sink vss sky130_fd_pr__nfet_01v8 w=27.5 l=0.3 nf=5 ad=4.79 as=4.79 pd=34.74 ps=34.74
+xsink vg vg sink vss sky130_fd_pr__nfet_01v8 w=22.9 l=0.3 nf=5 ad=3.99 as=3.99 pd=28.93 ps=28.93
 * about 10 mv across it at the 45 ua of the sinks
 xsink_on sink early vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends lna_bias

@@ -7,12 +7,13 @@ xcin2 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin3 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcin4 gate pad sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* added gate-source cap, 18 ff. the drawn gate wiring adds 39 ff of its own to src, and
-* the model reads ctot as 402 ff at tt. kept small, since a larger ctot needs a larger ls,
+* added gate-source cap, 18 ff. the drawn gate wiring adds 43 ff of its own to src, and
+* the model reads ctot as 409 ff at tt. kept small, since a larger ctot needs a larger ls,
 * which brings more capacitance to src and more noise from m1
 xcex gate src sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 
-* m1, 88 fingers of 2.75/0.3 at 5 ua each: gm/id 19, gm 8.4 ms, cgs 0.33 pf (make gmid).
+* m1, 88 fingers of 2.75/0.3 at 5.8 ua each: gm 9.3 ms at tt (model testbench), cgs 0.33 pf
+* (make gmid).
 * fingers of 2.75 um keep the gate poly at 0.42 ohm. source strips on the island edges
 * and between pairs, so 46 src strips and 44 x strips
 xm1_01 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67 pd=1.16 ps=1.21

@@ -132,12 +132,43 @@ def compression_figure():
     save(figure, "compression.png")
 
 
+def logged(folder, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", (folder / "run.log").read_text(), re.M)
+    if not match:
+        sys.exit(f"plots: no {name} in {folder / 'run.log'}")
+    return float(match.group(1))
+
+
+def temperature_figure():
+    folders = sorted((RUNS / "temperature").glob("tt_temp_*"))
+    if len(folders) < 2:
+        sys.exit(f"plots: no temperature sweep in {RUNS / 'temperature'}, run make plots")
+    points = sorted((temperature_k(folder) - 273.15, -logged(folder, "idd_final") * 1e6,
+                     logged(folder, "gate_final_v")) for folder in folders)
+    celsius, current, gate = (np.array(values) for values in zip(*points))
+    figure, current_axis = plt.subplots(figsize=(6, 3.5))
+    gate_axis = current_axis.twinx()
+    current_axis.plot(celsius, current, "o-", markersize=3, color="C0", label="supply current")
+    gate_axis.plot(celsius, gate, "s-", markersize=3, color="C3", label="M1 gate")
+    current_axis.set_ylim(0, 1.2 * current.max())
+    current_axis.set_xlabel("temperature (C)")
+    current_axis.set_ylabel("supply current, enabled (uA)", color="C0")
+    gate_axis.set_ylabel("M1 gate (V)", color="C3")
+    current_axis.set_title("Bias against temperature at tt, 1.8 V, extracted", fontsize=10)
+    current_axis.grid(True, alpha=0.3)
+    lines = current_axis.get_lines() + gate_axis.get_lines()
+    current_axis.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="lower left")
+    figure.tight_layout()
+    save(figure, "bias_temperature.png")
+
+
 def main():
     IMAGES.mkdir(parents=True, exist_ok=True)
     sparam_figure()
     noise_figure_curve()
     startup_figure()
     compression_figure()
+    temperature_figure()
 
 
 if __name__ == "__main__":

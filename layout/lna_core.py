@@ -9,7 +9,12 @@ import gdstk
 # m1's fingers are 2.75 um wide, since the gate poly of 88 fingers contacted at both ends is
 # 0.42 ohm against 1.7 ohm for 44 fingers of 5.5 um
 M1_FINGERS, M1_W, M1_L = 88, 2.75, 0.3
+# mr's fingers are narrower than m1's, so that m1 carries 52.8 times the reference
+MR_W = 2.29
 M2_FINGERS, M2_W, M2_L = 44, 3.0, 0.15
+# shorted dummies each side of mr and mc, so that the diffusion past their gates gives the
+# average finger's stress (mirror testbench)
+MR_DUMMIES, MC_DUMMIES = 11, 7
 CIN_SIDE, CIN_COUNT = 25.0, 4
 CEX_SIDE = 2.9
 CTUNE_SIDE = 10.0
@@ -58,8 +63,8 @@ BIAS_NFETS = [
     ("pre_n2", 0.84, 0.15, "pre_stack", "early", "vss"),
     ("sink_on", 4.0, 0.15, "sink", "early", "vss"),
 ]
-# the boost sink, five fingers of m1's size as one device
-SINK_FINGERS = [(f"sink_{k}", 2 * M1_W, M1_L, "vg", "vg", "sink") for k in range(5)]
+# the boost sink, five fingers of mr's size as one device
+SINK_FINGERS = [(f"sink_{k}", 2 * MR_W, M1_L, "vg", "vg", "sink") for k in range(5)]
 BIAS_PFETS = [
     ("inv_en_p", 1.68, 0.15, "enb", "en", "vdd"),
     ("inv_buf_p", 1.68, 0.15, "enbuf", "enb", "vdd"),
@@ -114,7 +119,7 @@ MIM_PLATE = 0.2       # metal3 past the capm edge
 BAR_ROWS = 7
 BAR_GAP, BAR_NEAR = 0.075, 0.12
 BAR = BAR_NEAR + 0.08 + BAR_ROWS * 0.17 + (BAR_ROWS - 1) * 0.17
-GATE_BUS = 7.0        # height of the gate bus under m1
+GATE_BUS = 8.0        # height of the gate bus under m1
 RAIL = 1.5            # width of the rails from the bus to the upper bar
 SRC_LOW, SRC_TOP = 0.32, 1.52   # src bus over m1, kept clear of the lower bar
 X_LOW, X_TOP = 1.85, 2.3         # x plate over m1, kept clear of the upper bar
@@ -203,35 +208,42 @@ def strip_contact(d, xc, y0, y1):
 
 
 def row_width(islands, l):
-    fingers = sum(len(gates) for strips, gates in islands)
+    fingers = sum(len(island[1]) for island in islands)
     return fingers * (STRIP + l) + len(islands) * STRIP + (len(islands) - 1) * (2 * DIFF_SPACE + 0.17)
 
 
 def mos_row(d, x0, y0, w, l, islands, kind="n"):
-    """Islands of fingers side by side, each given as (strip nets, gate nets), with a tap column between islands."""
+    """Islands of fingers side by side, each given as (strip nets, gate nets) and optionally a narrower
+    width, with a tap column between islands. A narrower island sits on the row's lower edge, and its
+    gates, li and metal1 still run the row's full height."""
     pitch = STRIP + l
     implant = "nsdm" if kind == "n" else "psdm"
     tap_implant = "psdm" if kind == "n" else "nsdm"
-    strips, gates, columns = [], [], []
+    strips, gates, columns, bounds = [], [], [], []
     x = x0
-    for index, (strip_nets, gate_nets) in enumerate(islands):
+    for index, (strip_nets, gate_nets, *narrow) in enumerate(islands):
         if index > 0:
             columns.append(tap_column(d, x + DIFF_SPACE, y0, y0 + w, tap_implant))
             x = columns[-1][1] + DIFF_SPACE
         left, right = x, x + len(gate_nets) * pitch + STRIP
-        d.box("diff", left, y0, right, y0 + w)
+        width = narrow[0] if narrow else w
+        bounds.append((left, right, width))
+        d.box("diff", left, y0, right, y0 + width)
         d.box(implant, left - (DIFF_SPACE / 2 if index else IMPLANT), y0 - IMPLANT,
               right + (DIFF_SPACE / 2 if index < len(islands) - 1 else IMPLANT), y0 + w + IMPLANT)
         for k, net in enumerate(strip_nets):
             xc = left + k * pitch + STRIP / 2
-            strip_contact(d, xc, y0, y0 + w)
+            strip_contact(d, xc, y0, y0 + width)
+            if width < w:
+                d.box("li", xc - 0.085, y0, xc + 0.085, y0 + w)
+                d.box("m1", xc - 0.13, y0, xc + 0.13, y0 + w)
             strips.append((xc, net, index))
         for k, net in enumerate(gate_nets):
             gx = left + STRIP + k * pitch
             d.box("poly", gx, y0 - ENDCAP, gx + l, y0 + w + ENDCAP)
             gates.append((gx, gx + l, net, index))
         x = right
-    return dict(strips=strips, gates=gates, columns=columns, x0=x0, x1=x, y0=y0, y1=y0 + w, l=l)
+    return dict(strips=strips, gates=gates, columns=columns, bounds=bounds, x0=x0, x1=x, y0=y0, y1=y0 + w, w=w, l=l)
 
 
 def tap_column(d, x, y0, y1, implant, width=0.17, reach=0.5):
@@ -380,6 +392,36 @@ def tap_ring(d, x0, y0, x1, y1, width=0.5):
 
 # input device, cascode and replicas
 
+def dummy_groups(row, net):
+    """Runs of neighbouring dummies on one net in the replica island."""
+    groups = []
+    for gate in row["gates"]:
+        if gate[3] == 1 and gate[2] == net:
+            if groups and abs(gate[0] - groups[-1][-1][0] - STRIP - row["l"]) < 1e-6:
+                groups[-1].append(gate)
+            else:
+                groups.append([gate])
+    return groups
+
+
+def dummy_bar(d, row, group, side):
+    """Poly bar across a run of dummies, contacted in li and tied in li to every strip of the run,
+    which carry the dummies' own net. No metal, since the band may carry other nets."""
+    for gate in group:
+        finger_to_band(d, row, gate, side)
+    y = band_y(row, side)
+    x0, x1 = group[0][0], group[-1][1]
+    widen = max(0.0, (0.27 - (x1 - x0)) / 2)
+    x0, x1 = x0 - widen, x1 + widen
+    d.box("poly", x0, y, x1, y + BAND)
+    d.cuts("licon", x0 + 0.05, y + 0.08, x1 - 0.05, y + BAND - 0.08)
+    d.box("li", x0, y + 0.08, x1, y + BAND - 0.08)
+    edge = row["y1"] if side > 0 else row["y0"]
+    for xs in [gate[0] - STRIP / 2 for gate in group] + [group[-1][1] + STRIP / 2]:
+        d.box("li", xs - 0.085, min(edge, y + 0.08), xs + 0.085, max(edge, y + BAND - 0.08))
+        d.box("li", min(xs - 0.085, x0), y + 0.08, max(xs + 0.085, x1), y + BAND - 0.08)
+
+
 def finger_islands(fingers, outer, inner, gate, dummy_net):
     strips = [outer] + [outer if k % 2 == 0 else inner for k in range(fingers + 1)] + [outer]
     return strips, [dummy_net] + [gate] * fingers + [dummy_net]
@@ -406,11 +448,13 @@ def array(d, xc, y):
     the upper one through rails at both ends. Source and drain leave M1 upwards, src in metal3 to
     metal5 over the row and x in metal4 bridges across the upper bar."""
     half1, half2 = M1_FINGERS // 2, M2_FINGERS // 2
-    m1_islands = [finger_islands(half1, "src", "x", "gate", "src"),
-                  (["vss", "vss", "replica", "vss", "vss"], ["vss", "vg", "vg", "vss"]),
+    mr_island = (["vss"] * (MR_DUMMIES + 1) + ["replica"] + ["vss"] * (MR_DUMMIES + 1),
+                 ["vss"] * MR_DUMMIES + ["vg", "vg"] + ["vss"] * MR_DUMMIES, MR_W)
+    mc_island = (["vg"] * (MC_DUMMIES + 1) + ["replica"] * (MC_DUMMIES + 1),
+                 ["vg"] * MC_DUMMIES + ["iref"] + ["replica"] * MC_DUMMIES)
+    m1_islands = [finger_islands(half1, "src", "x", "gate", "src"), mr_island,
                   finger_islands(half1, "src", "x", "gate", "src")]
-    m2_islands = [finger_islands(half2, "tank", "x", "vcas", "tank"),
-                  (["vg", "vg", "replica", "replica"], ["vg", "iref", "replica"]),
+    m2_islands = [finger_islands(half2, "tank", "x", "vcas", "tank"), mc_island,
                   finger_islands(half2, "tank", "x", "vcas", "tank")]
     lower = mos_row(d, xc - row_width(m1_islands, M1_L) / 2, y, M1_W, M1_L, m1_islands)
     a = lower["y0"]
@@ -425,10 +469,18 @@ def array(d, xc, y):
     # source are one net, so a gate on vss beside a src or tank strip would stay as a device
     for row, side in ((lower, 1), (upper, -1)):
         for gate in row["gates"]:
+            if gate[3] == 1:
+                continue
             island = [s for s in row["strips"] if s[2] == gate[3]]
             edge = [s for s in (island[0], island[-1]) if abs(s[0] - (gate[0] + gate[1]) / 2) < STRIP + row["l"]]
             if edge and edge[0][1] == gate[2]:
                 tie_dummy(d, row, gate, edge[0][0], side)
+
+    # the replicas' dummies on poly bars in the band away from the replica's own gate
+    for row, side, nets in ((lower, 1, ["vss"]), (upper, -1, ["vg", "replica"])):
+        for net in nets:
+            for group in dummy_groups(row, net):
+                dummy_bar(d, row, group, side)
 
     def active_span(row, net, island):
         spans = [(g[0], g[1]) for g in row["gates"] if g[2] == net and g[3] == island]
@@ -531,8 +583,8 @@ def array(d, xc, y):
     # replica lines: vg, iref and replica pass the rows beside the replicas
     vg_x, iref_x, replica_x = xc - 0.6, xc - 1.16, xc + 0.59
     replica_lower = [s[0] for s in lower["strips"] if s[1] == "replica"][0]
-    replica_upper = [s[0] for s in upper["strips"] if s[1] == "replica"]
-    vg_upper = [s[0] for s in upper["strips"] if s[1] == "vg"]
+    replica_upper = [s[0] for s in upper["strips"] if s[1] == "replica"][:2]
+    vg_upper = [s[0] for s in upper["strips"] if s[1] == "vg"][-2:]
     d.box("m2", replica_lower - 0.14, a + X_LOW, replica_x + 0.15, a + X_TOP)
     d.cuts("via", replica_lower - 0.075, a + X_LOW + 0.085, replica_lower + 0.075, a + X_TOP - 0.085)
     for xs, y0, y1 in ((replica_upper, b + 0.1, b + 1.3), (vg_upper, b + 0.1, b + 1.3)):
@@ -1142,6 +1194,32 @@ def input_loop(d, arr, caps, damp, out, supply, strap, vss_plate, edge):
     return dict(loop=loop, returns=returns)
 
 
+MIRRORS = {"m1": ("lower", "gate"), "mr": ("lower", "vg"), "m2": ("upper", "vcas"), "mc": ("upper", "iref")}
+
+
+def diffusion(arr):
+    """Two subcircuits for each of M1, MR, M2 and MC with every finger as its own device: one with
+    the drawn length of diffusion past each gate on both sides, and one without, as the extraction
+    writes it. BSIM4 reads sd only when nf is above 1, so it is written as the drawn strip between
+    gates for the record."""
+    lines = ["* written by layout/lna_core.py from the drawn diffusion of the mirrors"]
+    for name, (which, net) in MIRRORS.items():
+        row = arr[which]
+        fingers = [g for g in row["gates"] if g[2] == net]
+        widths = [row["bounds"][g[3]][2] for g in fingers]
+        lines.append(f".param {name}_width = {sum(widths):g}")
+        for kind in ("drawn", "plain"):
+            lines.append(f".subckt {kind}_{name} d g s b")
+            for k, (gx0, gx1, _, island) in enumerate(fingers):
+                left, right, width = row["bounds"][island]
+                area = width * STRIP / 2
+                stress = f"sa={gx0 - left:.3f} sb={right - gx1:.3f} sd={STRIP:g} " if kind == "drawn" else ""
+                lines.append(f"x{k} d g s b sky130_fd_pr__nfet_01v8 w={width:g} l={row['l']:g} nf=1 {stress}"
+                             f"ad={area:.4f} as={area:.4f} pd={STRIP:g} ps={STRIP:g}")
+            lines.append(f".ends {kind}_{name}")
+    return "\n".join(lines) + "\n"
+
+
 def draw(path):
     d = Drawing("lna_core")
     arr = array(d, 0.0, 0.0)
@@ -1206,12 +1284,12 @@ def draw(path):
     d.label("m4", "gate", arr["gate"][0], arr["gate"][1])
     d.label("m2", "vcas", vcas_x, arr["vcas"][1])
     d.write(path)
-    return d, wiring
+    return d, wiring, diffusion(arr)
 
 
 if __name__ == "__main__":
     gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
-    drawing, wiring = draw(gds)
+    drawing, wiring, mirrors = draw(gds)
     lines = [f"{name}: {ohm:.3f} ohm" for name, ohm in wiring["loop"]]
     lines += [f"return, {name}: {ohm:.3f} ohm" for name, ohm in wiring["returns"]]
     total = sum(ohm for name, ohm in wiring["loop"])
@@ -1219,3 +1297,4 @@ if __name__ == "__main__":
     print(f"input_loop_ohm = {total:.3f}")
     spice = gds.with_name(gds.stem + "_wiring.spice")
     spice.write_text(f"* written by layout/lna_core.py from the drawn input loop\n.param input_loop_ohm = {total:.4f}\n")
+    gds.with_name(gds.stem + "_diffusion.spice").write_text(mirrors)
