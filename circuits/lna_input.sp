@@ -44,10 +44,11 @@ xm1_22 drain gate src vss sky130_fd_pr__nfet_01v8 w=11 l=0.3 nf=4 ad=1.6 as=1.67
 * the gate shows negative resistance. the first section holds src resistive above 3 ghz, the
 * second around ls's resonance, which falls to 2.8 ghz with its shunt capacitance at 1.5 times
 * the estimate. together with rout they keep k from the pad above 2 at that crossing (make
-* crossings), for 0.14 db of noise figure at tt. a single section that does the same costs
-* more, since its capacitor must pass 2.8 ghz and so also loads src at 915 mhz
+* crossings). a single section that does the same costs more, since its capacitor must pass
+* 2.8 ghz and so also loads src at 915 mhz. the second section is 200 ohm with 1.9 pf since the
+* core's current rose by 19%, which took k from the pad to 0.06 at ff_cold with 300 ohm and 1 pf
 xrdamp src damp sky130_fd_pr__res_generic_po w=2 l=4.1
 xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=32
-xrdamp2 src damp2 sky130_fd_pr__res_generic_po w=2 l=12.3
-xcdamp2 damp2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrdamp2 src damp2 sky130_fd_pr__res_generic_po w=2 l=8.2
+xcdamp2 damp2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends lna_input

@@ -23,12 +23,12 @@ COUT_SIDE = 38.0
 CVG_SIDE = CVCAS_SIDE = 20.0
 CTIME_SIDE = 36.0
 CPRECHARGE_SIDE = 24.0
-CDAMP2_SIDE = 22.0
+CDAMP2_SIDE = 30.0
 
 # poly resistors: model, width, length, series segments
 RDQ = ("high", 1.0, 12.0, 1)
 RDAMP = ("generic", 2.0, 4.1, 1)
-RDAMP2 = ("generic", 2.0, 12.3, 1)
+RDAMP2 = ("generic", 2.0, 8.2, 1)
 ROUT = ("generic", 4.9, 2.0, 1)
 RBOOST = ("high", 0.35, 20.0, 2)
 RSHIFT = ("high", 0.35, 40.0, 2)
