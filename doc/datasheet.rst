@@ -1,7 +1,7 @@
 mudlark-listen datasheet
 ========================
 
-mudlark-listen is a 902 to 928 MHz low-noise amplifier for a sub-GHz IoT receiver on SKY130 at 1.8 V. It is an inductively degenerated cascode, and an added MIM capacitor (Cex) between M1's gate and source lets a 0.43 mA input device reach a real 50 ohm input through gm·Ls/Ctot while the source stays near the amplifier's noise optimum. An off-chip Lg resonates the input. The tank (Ld, de-Q'd by Rdq and tuned by Ctune) drives the mixer input through an on-chip DC block and a 20 ohm series resistor. A two-section damper on the source keeps the input lossy above Ls's self-resonance, and 100 pF of damped decoupling holds the supply against the package. A replica bias mirror sets M1's current from a 10 uA reference, and a start-up one-shot brings the gate to its level within about 0.65 us of enable.
+mudlark-listen is a 902 to 928 MHz low-noise amplifier for a sub-GHz IoT receiver on SKY130 at 1.8 V. It is an inductively degenerated cascode, and an added MIM capacitor (Cex) between M1's gate and source lets a 0.51 mA input device reach a real 50 ohm input through gm·Ls/Ctot while the source stays near the amplifier's noise optimum. An off-chip Lg resonates the input. The tank (Ld, de-Q'd by Rdq and tuned by Ctune) drives the mixer input through an on-chip DC block and a 20 ohm series resistor. A two-section damper on the source keeps the input lossy above Ls's self-resonance, and 100 pF of damped decoupling holds the supply against the package. A replica bias mirror sets M1's current at 52.8 times a 10 uA reference, and a start-up one-shot brings the gate to its level within about 0.65 us of enable.
 
 ::
 
@@ -13,7 +13,7 @@ mudlark-listen is a 902 to 928 MHz low-noise amplifier for a sub-GHz IoT receive
                                                            +- src            |                                     (250 fF, 2 kohm)
                                                               |  \           vcas
                                                       Ls 5.14 nH  Rdamp 100 ohm + Cdamp 0.78 pF
-                                                              |   Rdamp2 300 ohm + Cdamp2 1 pF
+                                                              |   Rdamp2 200 ohm + Cdamp2 1.9 pF
                                                              vss
   bias: iref (10 uA) -> Rshift, MC cascode and MR replica -> vg --Rfeed 100 kohm-- gate
         en -> buffer -> power-down switches, start-up one-shot (Rfeed bypass, replica-referred boost of vg)
@@ -21,11 +21,11 @@ mudlark-listen is a 902 to 928 MHz low-noise amplifier for a sub-GHz IoT receive
 
 Every figure below is marked with its source: extracted (Magic's capacitance extraction of the drawn core, with the spirals, the pad and the board outside it), schematic (the block netlists in circuits/) or model (the Python noise model in model/, fed from port runs of the extracted core). Unless another run is named, the extracted figures come from ``signoff run signoff/lna.toml``, and the corner figures cover the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, resistors and capacitors high, -40 and 85 C) and ff_cold and ff_hot (1.98 V, resistors and capacitors low, -40 and 85 C). In those runs the package is ideal, and the package figures come from ``make crossings``.
 
-The extraction holds capacitance only, so the gate wiring enters every extracted figure as capacitance and its resistance does not. M1 is drawn as 88 fingers of 2.75/0.3 um at 5 uA each, mirrored from a two-finger replica (MR), on gate bars fed along their length, which keeps the resistance of the input loop low. ``make layout`` computes that resistance from the drawn shapes with Magic's sheet and contact resistances, prints it as input_loop_ohm (0.989 ohm, from the pad through Cin, the gate bus and poly, and src to Ls's return) and writes it to build/gds/lna_core_wiring.spice. The noise figure is therefore given twice. The noise testbench leaves the loop's resistance out, and the noise_wired testbench repeats it with that resistance as a resistor between Lg and pad_in. An ohm there costs 1.85, 1.92 and 1.78 times what it costs at M1's gates at tt, ss_hot and ff_cold (noise testbench on the schematic, ``signoff sim --schematic``, with 3 ohm in each place), so the wired figure is an upper bound and the plain one a lower bound.
+The extraction holds capacitance only, so the gate wiring enters every extracted figure as capacitance and its resistance does not. M1 is drawn as 88 fingers of 2.75/0.3 um at 5.8 uA each, mirrored from a replica (MR) of two fingers of 2.29/0.3 um, on gate bars fed along their length, which keeps the resistance of the input loop low. ``make layout`` computes that resistance from the drawn shapes with Magic's sheet and contact resistances, prints it as input_loop_ohm (0.997 ohm, from the pad through Cin, the gate bus and poly, and src to Ls's return) and writes it to build/gds/lna_core_wiring.spice. The noise figure is therefore given twice. The noise testbench leaves the loop's resistance out, and the noise_wired testbench repeats it with that resistance as a resistor between Lg and pad_in. An ohm there costs 1.85, 1.92 and 1.78 times what it costs at M1's gates at tt, ss_hot and ff_cold (noise testbench on the schematic, ``signoff sim --schematic``, with 3 ohm in each place), so the wired figure is an upper bound and the plain one a lower bound.
 
-The drawn wiring adds 136.9 fF from the gate to nets other than pad (71.8 fF to vss, 39.5 fF to src, 16.3 fF to x and 3.9 fF to vg, extracted netlist of the sparam testbench at tt). Its 39 fF to src does part of Cex's work, so Cex is 2.9 x 2.9 um (18 fF).
+The drawn wiring adds 144.3 fF from the gate to nets other than pad (76.9 fF to vss, 42.7 fF to src, 15.7 fF to x and 4.0 fF to vg, extracted netlist of the sparam testbench at tt). Its 43 fF to src does part of Cex's work, so Cex is 2.9 x 2.9 um (18 fF).
 
-The diffusion stress on the bias replica is in no figure here and is an open finding of the design review (doc/design_review.rst, DR-22). MR is two fingers of 2.75 um in a five-strip island. A plain deck of M1's fingers against MR with their drawn diffusion gave about 30% more core current at tt, an estimate made for the one-finger replica before the input loop's redraw and not yet repeated. Until the replica is given the diffusion of the fingers it mirrors, the power figures below are those of the extracted netlist, not of silicon.
+The extraction also leaves out the stress of the diffusion past each gate, which the kit's nfet_01v8 models through sa and sb. MR sits between 11 shorted dummies on each side, and MC between 7, so that each sees the diffusion of the average finger it mirrors. The mirror testbench gives every finger of M1, MR, M2 and MC its drawn sa and sb (written by ``make layout``) and finds that the stress moves M1's ratio by 0.21 to 0.25% and M2's by at most 0.03% over the corners, so the extracted power figures below hold for silicon within that. With one dummy each side of MR, M1's ratio was 24.0% high at tt.
 
 Pins
 ----
@@ -76,12 +76,12 @@ Operating conditions
      -
    * - Reference current (iref)
      - 10 uA
-     - from its own supply. The pin sits at 1.02 to 1.20 V, 1.11 V at tt (extracted, enable testbench)
+     - from its own supply. The pin sits at 1.03 to 1.21 V, 1.12 V at tt (extracted, enable testbench)
    * - Enable (en)
      - 0 V or vdd
      - CMOS levels. The transient testbenches switch it between the rails through 1 kohm with 1 ns edges, and levels between the rails were not simulated.
    * - Ground inductance (vss), with 1 nH at the pad
-     - 0.8 nH at most with 1 nH in vdd, 0.5 nH at most with 0.3 nH in vdd
+     - 0.8 nH at most with 1 nH in vdd, 0.6 nH at most with 0.3 nH in vdd
      - see Package
    * - Supply inductance (vdd), with 1 nH at the pad
      - 0.3 to 2 nH simulated
@@ -136,79 +136,79 @@ Minimum and maximum are over the five corners, and the corner is named beside ea
      - Source
      - Run
    * - Voltage gain, rf_in to out, 915 MHz
-     - 22.39 (ss_hot)
-     - 24.76
-     - 27.32 (ff_cold)
+     - 23.26 (ss_hot)
+     - 25.48
+     - 27.92 (ff_cold)
      - dB
      - extracted
      - sparam testbench, gain row
    * - Voltage gain, pad_in to out, 915 MHz
-     - 6.61 (ss_hot)
-     - 9.59
-     - 12.76 (ff_cold)
+     - 7.60 (ss_hot)
+     - 10.44
+     - 13.49 (ff_cold)
      - dB
      - extracted
      - sparam testbench, gain_pad_db
    * - Noise figure, highest from 902 to 928 MHz, source at 290 K
-     - 1.71 (ff_cold)
-     - 2.55
-     - 3.40 (ss_hot)
+     - 1.66 (ff_cold)
+     - 2.41
+     - 3.16 (ss_hot)
      - dB
      - extracted
      - noise testbench, nf row
    * - Noise figure at 915 MHz
-     - 1.69 (ff_cold)
-     - 2.53
-     - 3.38 (ss_hot)
+     - 1.63 (ff_cold)
+     - 2.39
+     - 3.14 (ss_hot)
      - dB
      - extracted
      - noise testbench, nf_915_db
-   * - Noise figure with the input loop's 0.989 ohm between Lg and pad_in, highest from 902 to 928 MHz
-     - 1.79 (ff_cold)
-     - 2.64
-     - 3.50 (ss_hot)
+   * - Noise figure with the input loop's 0.997 ohm between Lg and pad_in, highest from 902 to 928 MHz
+     - 1.73 (ff_cold)
+     - 2.50
+     - 3.26 (ss_hot)
      - dB
      - extracted
      - noise_wired testbench, nf_wired row
    * - S11, highest from 902 to 928 MHz
-     - -17.19 (ss_cold)
-     - -14.36
-     - -12.76 (ss_hot)
+     - -17.21 (ss_cold)
+     - -14.33
+     - -12.96 (ss_hot)
      - dB
      - extracted
      - sparam testbench, s11 row
    * - Rollett K from rf_in, lowest from 10 MHz to 6 GHz
-     - 6.30 (ff_cold, 1.10 GHz)
-     - 8.99 (1.12 GHz)
-     - 10.70 (ss_hot)
+     - 5.56 (ff_cold, 1.14 GHz)
+     - 7.97 (1.14 GHz)
+     - 9.16 (ss_hot)
      - 
      - extracted
      - sparam testbench, stability row
    * - Rollett K from pad_in, lowest from 10 MHz to 6 GHz
-     - 5.37 (ff_cold, 1.15 GHz)
-     - 7.47 (1.16 GHz)
-     - 10.12 (ss_hot)
+     - 4.55 (ff_cold, 2.63 GHz)
+     - 6.53 (1.20 GHz)
+     - 8.92 (ss_hot)
      - 
      - extracted
      - sparam testbench, stability_pad row
    * - abs(Δ) from pad_in, highest from 10 MHz to 6 GHz
-     - 0.99904 (ff_hot)
+     - 0.99905 (ff_hot)
      - 0.99910
-     - 0.99913 (ss_cold)
+     - 0.99914 (ss_cold)
      - 
      - extracted
      - sparam testbench, delta_pad row
    * - Supply current, enabled
-     - 420 (ss_hot)
-     - 426
-     - 433 (ff_cold)
+     - 503 (ss_hot)
+     - 508
+     - 523 (ss_cold)
      - uA
      - extracted
      - sparam testbench, idd_ua
    * - Supply power, enabled
-     - 680 (ss_hot)
-     - 766
-     - 858 (ff_cold)
+     - 815 (ss_hot)
+     - 914
+     - 1032 (ff_cold)
      - uW
      - extracted
      - enable testbench, power_uw
@@ -220,36 +220,36 @@ Minimum and maximum are over the five corners, and the corner is named beside ea
      - extracted
      - powerdown testbench, powerdown row
    * - Start-up, enable to supply current within 2%
-     - 357 (ff_cold)
-     - 487
-     - 648 (ss_hot)
+     - 356 (ff_cold)
+     - 485
+     - 647 (ss_hot)
      - ns
      - extracted
      - enable testbench, settle_ns
    * - Core current error 1 us after enable
-     - 0.14 (ff_cold)
-     - 0.25
-     - 0.31 (ss_hot)
+     - 0.07 (ff_cold)
+     - 0.16
+     - 0.84 (ss_cold)
      - %
      - extracted
      - enable testbench, startup row
    * - Peak supply current, enable and disable edges
-     - 0.56 (ss_cold)
-     - 0.65
-     - 0.72 (ff_cold)
+     - 0.65 (ss_hot)
+     - 0.73
+     - 0.81 (ff_cold)
      - mA
      - extracted
      - enable testbench, peak_current row
    * - DC current into the mixer's 2 kohm
      - 
      - 
-     - 5.9e-8 (ss_hot)
+     - 6.2e-8 (ss_hot)
      - uA
      - extracted
      - enable testbench, mixer_dc row
    * - Input 1 dB compression, 915 MHz, tt
      - 
-     - -7.3
+     - -8.6
      - 
      - dBm
      - extracted
@@ -263,7 +263,7 @@ Minimum and maximum are over the five corners, and the corner is named beside ea
      - ``signoff sim signoff/lna.toml p1db --corner tt --schematic`` on the schematic before the input loop's redraw (commit 0f43174), not rerun
    * - Largest input with M2's drain-source voltage within 1.95 V, 915 MHz, tt
      - 
-     - -17.9
+     - -18.4
      - 
      - dBm
      - extracted
@@ -276,11 +276,65 @@ Minimum and maximum are over the five corners, and the corner is named beside ea
      - schematic
      - ``signoff sim signoff/lna.toml p1db --corner tt --schematic`` on the schematic before the input loop's redraw (commit 0f43174), not rerun
 
-K from pad_in is the IP's own stability: K does not change under a lossless embedding, so it holds on any lossless board, while K from rf_in also counts Lg's loss. abs(Δ) peaks near 10 MHz at every corner, where the pad's Cin and the output's Cout are near opens and the two-port is almost lossless, so it sits within 0.001 of 1 there by its structure and is no margin. Above 100 MHz it is well below 1, and K carries the verdict. At every corner the peak supply current comes at the disable edge, and the peak during start-up is 0.51 mA at tt and at most 0.61 mA at ff_cold (same runs, from the waveform). The DC current into the mixer is the average of 1.2e-10 V or less across its 2 kohm, far below ngspice's 1 uV voltage tolerance, so it reads as zero.
+K from pad_in is the IP's own stability: K does not change under a lossless embedding, so it holds on any lossless board, while K from rf_in also counts Lg's loss. abs(Δ) peaks near 10 MHz at every corner, where the pad's Cin and the output's Cout are near opens and the two-port is almost lossless, so it sits within 0.001 of 1 there by its structure and is no margin. Above 100 MHz it is well below 1, and K carries the verdict. At every corner the peak supply current comes at the disable edge, and the peak during start-up is 0.59 mA at tt and at most 0.70 mA at ff_cold and ff_hot (same runs, from the waveform). The DC current into the mixer is the average of 1.3e-10 V or less across its 2 kohm, far below ngspice's 1 uV voltage tolerance, so it reads as zero.
 
-The wired noise figure holds the project's nf_wired row (3.5 dB at most over the band) at every corner, with the least margin at ss_hot (3.4956 dB). There the loop's 0.989 ohm takes 2.0% of the added noise, and at tt 2.5%. Without it, the noise figure at tt misses the 2.5 dB stretch row (nf_typical) at 2.547 dB. That row gates nothing.
+The wired noise figure holds the project's nf_wired row (3.5 dB at most over the band) at every corner, with the least margin at ss_hot (3.259 dB). There the loop's 0.997 ohm takes 2.2% of the added noise, and at tt 2.7%. Without it, the noise figure at tt meets the 2.5 dB stretch row (nf_typical) at 2.410 dB.
 
-Available input power is referred to the 50 ohm port. M2 is rated 1.8 V, and its peak drain-source voltage reaches 3.08 V at -2 dBm (extracted), because the tank swings far above VDD once the input passes about -18 dBm. Inputs above -17.9 dBm overstress M2 even though the gain has not yet compressed by 1 dB. The schematic's compression figures were not rerun after the input loop's redraw and belong to the schematic before it (M1 in 44 fingers of 5.5 um, Cex 45 fF). That run used Lg at 39.5 nH, which suited the extracted core of that time, so its input was off tune and its small-signal gain was 21.7 dB against the extracted core's 24.6 dB. The extracted core's small-signal gain is now 24.8 dB.
+Available input power is referred to the 50 ohm port. M2 is rated 1.8 V, and its peak drain-source voltage reaches 3.07 V at -2 dBm (extracted), because the tank swings far above VDD once the input passes about -18 dBm. Inputs above -18.4 dBm overstress M2 even though the gain has not yet compressed by 1 dB. The schematic's compression figures were not rerun after the input loop's redraw and belong to the schematic before it (M1 in 44 fingers of 5.5 um, Cex 45 fF). That run used Lg at 39.5 nH, which suited the extracted core of that time, so its input was off tune and its small-signal gain was 21.7 dB against the extracted core's 24.6 dB. The extracted core's small-signal gain is now 25.5 dB.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+M1 carries 52.8 times the reference, since MR is two fingers of 2.29/0.3 um against M1's 88 fingers of 2.75/0.3 um, with 11 shorted dummies on each side of MR so that it sees the average finger's diffusion stress.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 10 16
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Source, run
+   * - Supply current, enabled (uA)
+     - 508
+     - 523
+     - 503
+     - 521
+     - 503
+     - extracted, sparam testbench
+   * - M1's gate (V)
+     - 0.702
+     - 0.762
+     - 0.692
+     - 0.722
+     - 0.652
+     - extracted, sparam testbench
+   * - M1's gm (mS)
+     - 9.26
+     - 10.77
+     - 8.13
+     - 10.96
+     - 8.26
+     - model, from the port runs
+   * - M2's gm (mS)
+     - 9.78
+     - 11.28
+     - 8.55
+     - 12.01
+     - 8.36
+     - model, from the port runs
+   * - M1's ratio error from diffusion stress (%)
+     - 0.23
+     - 0.25
+     - 0.21
+     - 0.24
+     - 0.21
+     - drawn sa and sb, mirror testbench
+
+At tt the supply current falls from 521.6 uA at -40 C to 502.0 uA at 85 C, and M1's gate from 0.742 to 0.672 V (enable testbench swept with ``--at temp=``, extracted, curve below). The reference is held at 10 uA over temperature, and the ratio of MR's narrower fingers to M1's falls slightly as the temperature rises. The hot corners' gm comes from the current being 52.8 times the reference at every temperature, and the power row under mismatch sets that ratio.
 
 Mismatch
 ~~~~~~~~
@@ -297,39 +351,39 @@ Thirty fixed-seed mismatch samples at tt, extracted, from the same run. Each tes
      - Highest
      - Unit
    * - Noise figure, highest from 902 to 928 MHz (noise testbench)
+     - 2.30
      - 2.40
-     - 2.56
-     - 2.69
+     - 2.59
      - dB
    * - Voltage gain, rf_in to out, 915 MHz (sparam testbench)
-     - 24.38
-     - 24.73
-     - 25.15
+     - 25.02
+     - 25.50
+     - 25.82
      - dB
    * - S11, highest from 902 to 928 MHz (sparam testbench)
-     - -14.88
+     - -14.73
      - -14.34
-     - -13.88
+     - -13.74
      - dB
    * - Rollett K from pad_in, lowest (sparam testbench)
-     - 6.96
-     - 7.56
-     - 8.07
+     - 6.11
+     - 6.52
+     - 7.20
      -
    * - Supply power (enable testbench)
-     - 689
-     - 765
-     - 876
+     - 781
+     - 927
+     - 1026
      - uW
    * - Peak supply current, enable and disable edges (enable testbench)
-     - 0.61
      - 0.65
-     - 0.71
+     - 0.73
+     - 0.79
      - mA
    * - Start-up, enable to supply current within 2% (enable testbench)
      - 476
-     - 487
-     - 500
+     - 485
+     - 496
      - ns
 
 Package
@@ -350,90 +404,90 @@ The package was simulated by ``make crossings`` (doc/crossings.rst) with bond wi
      - Gain (dB)
    * - tt
      - 1, 1, 0.3
-     - 6.26
-     - 7.48
-     - -13.91
-     - 2.56
-     - 24.70
+     - 5.55
+     - 6.69
+     - -14.32
+     - 2.43
+     - 25.54
    * - ss_cold
      - 1, 1, 0.3
-     - 5.81
-     - 6.86
-     - -13.99
-     - 1.91
-     - 25.45
+     - 5.13
+     - 6.08
+     - -14.89
+     - 1.79
+     - 26.35
    * - ff_cold
      - 1, 1, 0.3
-     - 4.30
-     - 4.97
-     - -13.64
-     - 1.73
-     - 27.16
+     - 3.97
+     - 4.67
+     - -14.69
+     - 1.67
+     - 27.95
    * - tt
      - 1, 1, 0.6
-     - 3.38
-     - 3.94
-     - -12.75
-     - 2.56
-     - 24.94
+     - 3.11
+     - 3.61
+     - -13.00
+     - 2.43
+     - 25.83
    * - ss_cold
      - 1, 1, 0.6
-     - 3.46
-     - 4.00
-     - -12.60
-     - 1.92
-     - 25.65
+     - 3.19
+     - 3.66
+     - -13.22
+     - 1.80
+     - 26.61
    * - ff_cold
      - 1, 1, 0.6
-     - 1.74
-     - 2.07
-     - -12.15
-     - 1.73
-     - 27.47
+     - 1.63
+     - 1.91
+     - -12.90
+     - 1.67
+     - 28.33
    * - tt
      - 1, 1, 1
-     - 1.77
-     - 2.11
-     - -11.95
-     - 2.57
-     - 25.05
+     - 1.60
+     - 1.90
+     - -12.10
+     - 2.44
+     - 25.97
    * - tt
      - 1, 2, 0.3
-     - 6.98
-     - 8.38
-     - -14.74
-     - 2.57
-     - 24.44
+     - 6.14
+     - 7.46
+     - -15.29
+     - 2.43
+     - 25.24
    * - ff_cold
      - 1, 1, 0.8
-     - 1.14
-     - 1.39
-     - -11.55
-     - 1.73
-     - 27.57
+     - 1.05
+     - 1.27
+     - -12.21
+     - 1.67
+     - 28.46
    * - ff_cold
      - 1, 1, 0.9
-     - 0.94 (fails)
-     - 1.17
-     - -11.32
-     - 1.74
-     - 27.60
+     - 0.85 (fails)
+     - 1.05
+     - -11.94
+     - 1.68
+     - 28.51
    * - ff_cold
      - 1, 0.3, 0.5
-     - 1.64
-     - 1.97
-     - -10.04
-     - 1.75
-     - 28.95
+     - 1.52
+     - 1.82
+     - -10.33
+     - 1.69
+     - 30.02
    * - ff_cold
      - 1, 0.3, 0.6
-     - 1.30
-     - 1.59
-     - -9.82 (fails)
-     - 1.76
-     - 28.88
+     - 1.20
+     - 1.45
+     - -10.09
+     - 1.70
+     - 29.97
 
-In every case with 0.5 nH or more in vss, and at ff_cold with 0.3 nH, the lowest K lies between 370 and 620 MHz, where the decoupling rings with the bond wires. ff_cold has the least margin. With 1 nH in vdd, K from pad_in sets the limit. It holds with up to 0.8 nH in vss and falls to 0.94 at 0.9 nH. With 0.3 nH in vdd the match sets it instead. S11 reaches -9.82 dB at 0.6 nH in vss while K from pad_in is still 1.30, since a shorter supply wire lifts the ring towards the band (572 MHz against 412 MHz with 1 nH in vdd). At tt, 2 nH in vdd raises K. Every other row holds in every package case, with the power-down, start-up and peak-current figures within those of the locked corners. The noise figure rises by at most 0.04 dB (ff_cold), and at tt (2.56 to 2.57 dB) it misses the 2.5 dB stretch row, as it does without the package. With 0.3 nH in vdd the gain at ff_cold reaches 28.9 dB. A package with more ground inductance needs a second downbond or more supply wire, and Lg may be lowered by the pad's bond wire to recentre the match.
+In every case with 0.5 nH or more in vss, the lowest K lies between 370 and 620 MHz, where the decoupling rings with the bond wires. ff_cold has the least margin. With 1 nH in vdd, K from pad_in sets the limit. It holds with up to 0.8 nH in vss (1.05) and falls to 0.85 at 0.9 nH. With 0.3 nH in vdd the match sets it instead. S11 reaches -10.09 dB at 0.6 nH in vss while K from pad_in is still 1.20, since a shorter supply wire lifts the ring towards the band (572 MHz against 412 MHz with 1 nH in vdd). At tt, 2 nH in vdd raises K. Every other row holds in every package case, with the power-down, start-up and peak-current figures within those of the locked corners. The noise figure rises by at most 0.03 dB, and at tt (2.43 to 2.44 dB) it meets the 2.5 dB stretch row. With 0.3 nH in vdd the gain at ff_cold reaches 30.0 dB. A package with more ground inductance needs a second downbond or more supply wire, and Lg may be lowered by the pad's bond wire to recentre the match.
 
 Noise model
 -----------
@@ -454,16 +508,16 @@ The model in model/ solves the amplifier as a nodal network at each frequency: t
      - 5.29 pF, 42 fF
      - ports testbench, the core with one port driven at a time (pad, src, tank, out) and each held at the applied amplifier's DC level
    * - Ctot, gate to ground, Cgd, gate to tank
-     - 402, 159, 76, 0.7 fF
+     - 409, 162, 76, 0.7 fF
      - ports testbench, gate node with pad, src and tank driven in turn
    * - gm, gmb, M1's drain conductance
-     - 8.03, 1.90, 0.14 mS
+     - 9.26, 2.18, 0.16 mS
      - ports testbench, src current and x node
    * - Damper sections, src capacitance
-     - 102 ohm and 0.81 pF, 300 ohm and 1.02 pF, 0.28 pF
+     - 102 ohm and 0.82 pF, 203 ohm and 1.89 pF, 0.28 pF
      - ports testbench, src admittance fitted from 715 to 1115 MHz
    * - gm2, x node capacitance, tank loss
-     - 8.46 mS, 207 fF, 237 uS
+     - 9.78 mS, 208 fF, 237 uS
      - ports testbench, tank current and x node
    * - Cout, Rout
      - 3.04 pF, 19.9 ohm
@@ -472,7 +526,7 @@ The model in model/ solves the amplifier as a nodal network at each frequency: t
      - 100 kohm
      - ports testbench, 1 A across it at 10 Hz
    * - γ1, δ1, γ2
-     - 1.80, 0.00004, 1.12
+     - 1.85, 0.0008, 1.15
      - model noise testbench, .noise at 915 MHz from 25 and 100 ohm sources, M1 and M2 groups
 
 Cin and the pad capacitance here are what the extraction holds inside the core: Cin reads about 4% above its drawn 5.1 pF because Magic also counts each MIM's metal4-over-metal3 overlap, and the 42 fF is the core's own wiring at pad_in, beside the 150 fF pad of the application circuit. The kit's noise model for nfet_01v8 has no induced gate noise, so δ1 fits near zero at every corner and the correlation (a textbook value) hardly matters. The rest of the bias, 0.09% of the added noise at tt, is left out, and like the extraction the model holds no wiring resistance. The model's noise figure is then compared with the noise testbench's own measurement of the same netlist at 50 ohm, which the fit never saw:
@@ -490,47 +544,47 @@ Cin and the pad capacitance here are what the extraction holds inside the core: 
      - Ctot model (fF)
      - Fmin model (dB)
    * - tt
-     - 2.522
-     - 2.526
-     - 0.003
-     - 24.78
-     - -14.37
-     - 402
-     - 2.50
-   * - ss_cold
-     - 1.854
-     - 1.854
-     - 0.000
-     - 25.66
-     - -17.20
-     - 421
-     - 1.85
-   * - ss_hot
-     - 3.374
-     - 3.378
-     - 0.004
-     - 22.42
-     - -12.77
-     - 397
-     - 3.33
-   * - ff_cold
-     - 1.687
-     - 1.689
+     - 2.384
+     - 2.385
      - 0.002
-     - 27.33
-     - -16.40
-     - 414
-     - 1.68
+     - 25.50
+     - -14.34
+     - 409
+     - 2.36
+   * - ss_cold
+     - 1.737
+     - 1.736
+     - 0.001
+     - 26.40
+     - -17.24
+     - 429
+     - 1.73
+   * - ss_hot
+     - 3.133
+     - 3.135
+     - 0.002
+     - 23.28
+     - -12.97
+     - 405
+     - 3.10
+   * - ff_cold
+     - 1.629
+     - 1.630
+     - 0.001
+     - 27.93
+     - -15.91
+     - 422
+     - 1.62
    * - ff_hot
-     - 3.061
-     - 3.069
-     - 0.008
-     - 24.37
-     - -13.42
-     - 390
-     - 3.00
+     - 2.915
+     - 2.921
+     - 0.005
+     - 25.07
+     - -13.38
+     - 397
+     - 2.87
 
-The noise figures are at 915 MHz, and the model's S11 is its highest from 902 to 928 MHz. The extracted gain and S11 beside them are in the electrical table. The model's error stays within 0.008 dB at every corner and at the eleven crossings without the package (doc/crossings.rst), where Ctot is 390 fF at least, against the specification's 0.5 dB (model_nf row). Fmin is that of the amplifier with the mixer load on out, the same load as the noise figure, and at 915 MHz and tt the model gives it as 2.50 dB with Rn 13.9 ohm and Γopt of magnitude 0.10 at the 50 ohm plane of rf_in, so the 50 ohm source is within 0.03 dB of the noise optimum. ``make model`` writes each corner's parameters, its curves and a Touchstone file (build/model/CORNER/lna_CORNER.s2p, S-parameters from rf_in to out in 50 ohm, 500 to 1500 MHz) for system simulators. Its noise parameters are the two-port's own, with out unloaded, so its Fmin at 915 MHz and tt is 2.41 dB.
+The noise figures are at 915 MHz, and the model's S11 is its highest from 902 to 928 MHz. The extracted gain and S11 beside them are in the electrical table. The model's error stays within 0.005 dB at every corner and at the eleven crossings without the package (doc/crossings.rst), where Ctot is 397 fF at least, against the specification's 0.5 dB (model_nf row). Fmin is that of the amplifier with the mixer load on out, the same load as the noise figure, and at 915 MHz and tt the model gives it as 2.36 dB with Rn 13.7 ohm and Γopt of magnitude 0.09 at the 50 ohm plane of rf_in, so the 50 ohm source is within 0.03 dB of the noise optimum. ``make model`` writes each corner's parameters, its curves and a Touchstone file (build/model/CORNER/lna_CORNER.s2p, S-parameters from rf_in to out in 50 ohm, 500 to 1500 MHz) for system simulators. Its noise parameters are the two-port's own, with out unloaded, so its Fmin at 915 MHz and tt is 2.29 dB.
 
 Receiver budget
 ~~~~~~~~~~~~~~~
@@ -545,16 +599,16 @@ Receiver budget
      - NF (dB)
      - Available gain (dB)
    * - amplifier
-     - 2.43
-     - 9.22
+     - 2.31
+     - 10.05
    * - mixer
      - 12.00
      - 8.00
    * - receiver
-     - 5.48
-     - 17.22
+     - 5.01
+     - 18.05
 
-The amplifier's available gain is taken at out with the mixer's 250 fF on the tank, and its noise figure there leaves out the mixer's 2 kohm, whose noise belongs to the mixer's own figure. That figure must be quoted from a source of 561 - j116 ohm, the amplifier's output impedance at 915 MHz. The high-impedance tank gives about 25 dB of voltage gain but under 10 dB of available power gain, so the mixer's noise weighs heavily.
+The amplifier's available gain is taken at out with the mixer's 250 fF on the tank, and its noise figure there leaves out the mixer's 2 kohm, whose noise belongs to the mixer's own figure. That figure must be quoted from a source of 557 - j124 ohm, the amplifier's output impedance at 915 MHz. The high-impedance tank gives about 25 dB of voltage gain but about 10 dB of available power gain, so the mixer's noise weighs heavily.
 
 Area
 ----
@@ -567,7 +621,7 @@ Area
      - Area (um²)
      - Source
    * - Drawn core (lna_core), with 100 pF of decoupling
-     - 39,039
+     - 42,136
      - lna_core.area_um2, ``signoff run signoff/lna_core.toml``
    * - Ls spiral, 329 x 329 um
      - 108,241
@@ -576,13 +630,13 @@ Area
      - 133,225
      - stated geometry (make spirals)
    * - Total
-     - 280,505
+     - 283,602
      - without the pad, the spacing between the parts and the off-chip Lg
 
 Curves
 ------
 
-The curves are made by ``make plots`` from ``signoff sim`` runs on the extracted core at the five corners (sparam, noise, enable and model testbenches) and at tt (p1db testbench).
+The curves are made by ``make plots`` from ``signoff sim`` runs on the extracted core at the five corners (sparam, noise, enable and model testbenches) and at tt (p1db testbench, and the enable testbench swept from -40 to 85 C with ``--at temp=``).
 
 .. image:: img/gain_s11.png
    :alt: gain from rf_in to out and S11 against frequency at the five corners, extracted
@@ -595,6 +649,9 @@ The curves are made by ``make plots`` from ``signoff sim`` runs on the extracted
 
 .. image:: img/compression.png
    :alt: gain and M2's peak drain-source voltage against input power at tt, extracted
+
+.. image:: img/bias_temperature.png
+   :alt: supply current and M1's gate voltage against temperature at tt, extracted
 
 .. image:: img/lna_core_layout.png
    :alt: layout of lna_core

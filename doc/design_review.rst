@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification with concrete cases worked through it by hand, and only faults that could be shown were recorded (DR-1 to DR-8). The first cut was then read as at a design review, from its netlists, its waveforms and its noise shares, and the revised plan for the drawn core was read against it (DR-11 to DR-21). The signed-off drawn core and the model were read and rerun with a real board inductor, a package and lossy spirals (DR-22 to DR-36), and the plan was finally read against its budgets (DR-37 to DR-39). Each finding names the run that covers it. Findings whose fix belongs to work not yet built are marked open, with the test or run that will cover them.
 
-Results are from the extracted core, from ``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` at the five locked corners and 30 mismatch samples, unless another run is named, and crossing figures from ``make crossings`` (doc/crossings.rst). Both runs were made on the circuit with the real board inductor, the lossy spirals, the two-section src damper, the output resistor and the supply decoupling. The figures of DR-25, DR-26 and DR-37 are from the core with the input loop redrawn. The results of the other findings were recorded on the core before that redraw (commit 0f43174) and were not rerun finding by finding, while the locked rows they name were all met again in the redrawn core's sign-off run. High means a locked row failed at typical or at most corners as planned, medium that a row failed at one corner, under mismatch or after drawing, or that a budget was wrong, and low that a figure or a statement was wrong without a row failing.
+Results are from the extracted core, from ``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` at the five locked corners and 30 mismatch samples, unless another run is named, and crossing figures from ``make crossings`` (doc/crossings.rst). Both runs were made on the circuit with the real board inductor, the lossy spirals, the two-section src damper, the output resistor and the supply decoupling. The figures of DR-22, DR-35 and DR-39 are from the core with the replicas' dummies, the narrower MR and the stronger damper (commit c15c0fc), and those of DR-25, DR-26 and DR-37 from the core with the input loop redrawn (commit abefbe8), with DR-37's loop resistance and wired noise figures rerun on commit c15c0fc. The results of the other findings were recorded on the core before that redraw (commit 0f43174) and were not rerun finding by finding, while the locked rows they name were all met again in each later core's sign-off run. High means a locked row failed at typical or at most corners as planned, medium that a row failed at one corner, under mismatch or after drawing, or that a budget was wrong, and low that a figure or a statement was wrong without a row failing.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
    * - DR-13
      - high
      - Ls's own capacitance can drive K below 1. With its real 820 fF, Ls (5.14 nH, 4 turns of 22.5 um, 329 um across) self-resonates near 3.5 GHz, and K fell to -0.43 at 3.7 GHz at tt on the schematic.
-     - Cex was lowered to 45 fF so that a smaller Ctot needs less Ls, and a damper loads src. It now has two sections of res_generic_po in series with a MIM, 100 ohm with 0.78 pF for the region above 3 GHz and 300 ohm with 1 pF around Ls's resonance, and costs 5.1% of the added noise at tt (DR-23).
+     - Cex was lowered to 45 fF so that a smaller Ctot needs less Ls, and a damper loads src. It now has two sections of res_generic_po in series with a MIM, 100 ohm with 0.78 pF for the region above 3 GHz and 300 ohm with 1 pF around Ls's resonance (200 ohm with 1.9 pF since the bias was raised, DR-35), and cost 5.1% of the added noise at tt (DR-23).
      - stability rows at every corner on the extracted core, and make crossings with the spirals' capacitance at 1.5 and 0.67 times its estimate.
      - Met. K from pad_in at least 5.10 at the corners (ff_cold, 2.74 GHz) and 2.33 at ff_cold with 1.5 times the estimate (2.80 GHz).
    * - DR-14
@@ -143,10 +143,10 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
      - k_min_mhz reads 1103 to 1129 MHz over the corners. DR-4's line is corrected.
    * - DR-22
      - high
-     - The replica does not see M1's diffusion stress. Magic writes no sa or sb, and MR's three-gate island against M1's 24-gate islands gives M1's average finger 1.30 times MR's current at tt (plain deck), about 1.0 mW for the core.
-     - Open. MR and MC are to get the diffusion environment of the average finger they mirror.
-     - A mirror testbench with the drawn sa and sb read from the layout script, and a project row at 3%.
-     - Open. No testbench sees the effect yet, so the power figures above leave it out.
+     - The replica does not see M1's diffusion stress. Magic writes no sa or sb. With MR between one dummy on each side and M1's fingers in 46-gate islands, M1's current per finger was 24.0% above MR's at tt and 21.1 to 28.0% over the corners, and M2's 29.7 to 40.1% above MC's (mirror testbench on that geometry).
+     - MR sits between 11 shorted dummies on each side and MC between 7, so that their diffusion reaches as far past the gate as the average finger's. ``make layout`` writes every finger of M1, MR, M2 and MC with its drawn sa and sb, and the mirror testbench compares each array's current per micrometre with its replica's at the 10 uA reference, with that diffusion and without it.
+     - The mirror testbench at every corner and the project's mirror_m1 row at 3%.
+     - Done. The stress moves M1's ratio by 0.21 to 0.25% and M2's by 0.015 to 0.028% over the corners. The row is 11.8 um longer, the gate bus 8 um high, and input_loop_ohm 0.997. That cost 0.014 dB of noise figure at tt and 0.016 dB at ss_hot (noise testbench, ``signoff sim``, before MR was narrowed).
    * - DR-23
      - high
      - A real 0402 chip inductor for Lg has 0.16 pF across it. With its nominal lowered to 32.7 nH so that it acts as 39.5 nH at 915 MHz, K from rf_in fell to 1.04 at tt and 0.87 at ss_cold, and K from pad_in to 0.77 at ss_cold, near 4.1 GHz, since the capacitance bypasses Lg's series loss that had given K its margin.
@@ -158,7 +158,7 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
      - With 1 nH in vss and vdd and no decoupling on chip, K was -0.08 at 1.75 GHz and S11 -8.6 dB at tt. Lightly damped decoupling resonates with the bond wires, and 20 pF with 1 ohm gave K from pad_in of -0.07 at ff_cold.
      - lna_decap (78.8 pF of nfet_01v8 gate with 21.4 pF of MIM above it, in series with 2 ohm of res_generic_po) is drawn in the core, which puts the ring with the package near 400 MHz and damps it. Every testbench feeds the amplifier through a package subcircuit, ideal in the locked runs, with the mixer, the reference and the enable driver returned to the chip's vss.
      - make crossings, twelve package cases at tt, ss_cold and ff_cold with 1 nH at the pad, every row recorded.
-     - With 1 nH in vdd and up to 0.6 nH in vss every row holds: K from pad_in at least 1.74 (ff_cold, 412 MHz), S11 at most -12.1 dB, noise figure 2.56 dB at tt (redrawn core). At ff_cold with 1 nH in vdd, K from pad_in is 1.14 at 0.8 nH in vss and 0.94 at 0.9 nH, and with 0.3 nH in vdd S11 is -10.04 dB at 0.5 nH and -9.82 dB at 0.6 nH. The datasheet states these limits, which were 0.9 and 0.7 nH before the input loop's redraw.
+     - With 1 nH in vdd and up to 0.6 nH in vss every row holds: K from pad_in at least 1.63 (ff_cold, 412 MHz), S11 at most -12.9 dB, noise figure 2.43 dB at tt (commit c15c0fc). At ff_cold with 1 nH in vdd, K from pad_in is 1.05 at 0.8 nH in vss and 0.85 at 0.9 nH, and with 0.3 nH in vdd S11 is -10.33 dB at 0.5 nH and -10.09 dB at 0.6 nH. The datasheet states these limits, 0.8 and 0.6 nH, which were 0.8 and 0.5 nH on the redrawn core before the bias was raised and 0.9 and 0.7 nH before the input loop's redraw.
    * - DR-25
      - medium
      - The gate carries 70.5 fF to nets other than pad against a 10 fF estimate, 19.6 fF of it from its route through the bias channel, and x metal lies over M1's gate bar.
@@ -222,32 +222,80 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
    * - DR-35
      - high
      - The noise figure's margin at the hot corners is nearly gone: 3.34 dB at ss_hot against 3.5 dB, and 3.41 dB at the ss_hot crossing with the spirals' capacitance at 1.5 times.
-     - Open, with the bias retune. The noise budget in the architecture plan carries every later change's cost.
-     - nf rows at every corner and at the crossings.
-     - Open. 2.48 dB at tt, 3.34 dB at ss_hot, 3.41 dB at ss_hot_shunt_high. The tt crossings with 1.5 times the spirals' capacitance and with the package read 2.51 to 2.54 dB, past the 2.5 dB stretch row, which gates nothing.
+     - MR's fingers are 2.29 um against M1's 2.75 um, so M1 carries 52.8 times the reference, 19% more current at every corner, within the power row under mismatch. A current that rises with temperature was tried and gains little at ss_hot, because the slow corners carry the resistors' high corner (doc/failures.rst). The extra gm took K from pad_in to 0.06 at the ff_cold crossing with 1.5 times the spirals' capacitance, so the damper's second section is now 200 ohm with 1.9 pF. The noise budget below carries each change's cost.
+     - nf rows at every corner and at the crossings, and the power rows.
+     - Done in part. 2.41 dB at tt and 3.16 dB at ss_hot, from 2.55 and 3.40 dB on commit abefbe8, with gm at ss_hot 8.13 mS against 7.00 mS (model). The budget's targets for this step, 2.25 and 2.95 dB, are missed by 0.16 and 0.21 dB, since the power row under mismatch (1026 uW of 1100 uW) caps the current and the stronger damper takes 0.045 dB at tt back. The worst crossing, ss_hot with 1.5 times the spirals' capacitance, reads 3.23 dB against 3.47 dB before, and the tt crossings 2.39 to 2.47 dB (make crossings).
    * - DR-36
      - low
      - doc/crossings.rst did not show the landed circuit, its failure lines carried an absolute path of the machine that made them, and abs(Δ) from pad_in sat at 0.9991 near 10 MHz at every corner without a word on why.
      - The table is regenerated from the landed core, and its generator gives every run folder relative to the project. The datasheet says that abs(Δ) sits within 0.001 of 1 near 10 MHz, where the pad and the output's DC block are near opens and the two-port is nearly lossless, so that figure is structural and not a margin, and K carries the verdict.
      - make crossings, and tests/test_crossings_table.py (a run folder under the project is cited from it).
-     - Done. 126 testbench runs at 23 crossings, 401 of 408 rows met. The misses are the two package cases placed past K's limit and five tt crossings past the stretch noise row.
+     - Done. 126 testbench runs at 23 crossings on commit c15c0fc, 407 of 408 rows met. The miss is the package case placed past K's limit (0.9 nH in vss at ff_cold).
    * - DR-37
      - high
      - The gate's wiring resistance, about 12 to 17 ohm as drawn by hand calculation, is in no testbench, and costs about 0.04 dB of noise figure per ohm at M1's gates.
      - M1 is 88 fingers of 2.75 um, on gate bars 0.075 um from the diffusion with seven rows of poly contacts, the lower bar fed along its length by a metal3 and metal4 bus and the upper one through rails at both ends. src is gathered over the row in metal3 to metal5 and taken at the middle to Ls's pin in metal5. The layout script computes each segment from its shapes and the kit's resistances, finger ends included (doc/failures.rst), and writes the sum for the wired noise testbench (noise_wired), which puts it between Lg and pad_in, and a project row (nf_wired) holds that figure at 3.5 dB.
      - make layout (input_loop_ohm), the noise_wired testbench and the nf_wired row at every corner, and the cost of 3 ohm on the board side of the pad against 3 ohm at M1's gates (noise testbench, schematic, signoff sim --schematic).
-     - Done. input_loop_ohm = 0.989. Wired noise figure 2.64 dB at tt, 1.96 dB at ss_cold, 3.50 dB at ss_hot, 1.79 dB at ff_cold and 3.19 dB at ff_hot, against 2.55, 1.89, 3.40, 1.71 and 3.10 dB without it. 3 ohm at the pad costs 1.85, 1.92 and 1.78 times what it costs at M1's gates at tt, ss_hot and ff_cold (0.218 against 0.118 dB at tt), so the wired figure is an upper bound. The nf_wired row holds at ss_hot with 0.004 dB to spare.
+     - Done. input_loop_ohm = 0.997 (0.989 before the replicas' dummies lengthened the row). Wired noise figure 2.50 dB at tt, 1.84 dB at ss_cold, 3.26 dB at ss_hot, 1.73 dB at ff_cold and 3.04 dB at ff_hot, against 2.41, 1.77, 3.16, 1.66 and 2.94 dB without it. 3 ohm at the pad costs 1.85, 1.92 and 1.78 times what it costs at M1's gates at tt, ss_hot and ff_cold (0.218 against 0.118 dB at tt, on the schematic of commit abefbe8), so the wired figure is an upper bound. The nf_wired row holds at ss_hot with 0.24 dB to spare.
    * - DR-38
      - medium
      - Seven fingers on the tank leave low gain above 10 dB at the cold corners, since high gain reaches 27.07 dB at ff_cold.
      - Open, with the low-gain mode.
      - The low-gain gain row at every corner and in make crossings.
-     - Open. High gain is 27.07 dB at ff_cold and 28.5 dB at ff_cold with 0.3 nH in vdd (make crossings).
+     - Open. High gain is 27.8 dB at ff_cold since the bias was raised (DR-35), and was 28.5 dB at ff_cold with 0.3 nH in vdd before it (make crossings).
    * - DR-39
      - medium
      - The load's noise share is mostly Ld's own loss, so removing the de-Q resistor wins only about 0.05 dB.
-     - Open, with the bias retune.
-     - nf rows at every corner and at the crossings, and the power row.
-     - Open. The load is 23.6% of the added noise at ss_hot.
+     - The load's share is restated with Ld in it, and the bias is raised for every corner instead of with temperature (DR-35).
+     - nf rows at every corner and at the crossings, the power row, and the power at ff_hot printed.
+     - Done. The load is 21.1% of the added noise at ss_hot. There Ld's 32.6 ohm acts as 582 ohm across the tank at 915 MHz, 71% of its conductance, against 21% for the mixer's 2 kohm and 8% for Rdq at its high corner (hand calculation), so about 15 of the 21.1 points are Ld's own loss. Rdq at twice its length gained 0.02 dB at tt and ss_hot and lifted the gain at ff_cold to 28.6 dB (noise and sparam testbenches on a trial copy), so it stays. The power is 996 uW at ff_hot, the peak supply current 0.81 mA (ff_cold) and S11 -13.4 dB at ff_hot. Ld's Q is the specification's 6.
 
 No limit was eased in any of these fixes.
+
+Noise budget
+------------
+
+The noise figure at ss_hot is the binding budget, so each change states its cost there and at tt. Figures are the band maximum of the noise testbench on the extracted core, with the wired figure (input_loop_ohm at the pad) beside the last line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - step
+     - ss_hot
+     - tt
+     - run
+   * - input loop drawn for resistance (DR-37)
+     - 3.398 dB
+     - 2.547 dB
+     - ``signoff run signoff/lna.toml``, commit abefbe8
+   * - replicas between dummies, row 11.8 um longer, gate bus 8 um (DR-22)
+     - +0.016 dB
+     - +0.014 dB
+     - noise testbench, ``signoff sim``, before MR was narrowed
+   * - MR at 2.29 um, core current 19% higher (DR-35)
+     - -0.281 dB
+     - -0.195 dB
+     - ``signoff run signoff/lna.toml``, commit 050f159
+   * - damper's second section 200 ohm with 1.9 pF, for K at the ff_cold crossing (DR-35)
+     - +0.027 dB
+     - +0.045 dB
+     - the next line against commit 050f159
+   * - this core
+     - 3.160 dB
+     - 2.410 dB
+     - ``signoff run signoff/lna.toml``, commit c15c0fc
+   * - target after the bias and layout retune
+     - 2.95 dB
+     - 2.25 dB
+     - the plan's noise budget
+   * - missed by
+     - 0.21 dB
+     - 0.16 dB
+     -
+   * - this core with input_loop_ohm (0.997 ohm) at the pad
+     - 3.259 dB
+     - 2.499 dB
+     - noise_wired testbench, same run
+
+The current is capped by the power row under mismatch, where the highest of 30 samples draws 1026 uW against 1100 uW, and each further 10% of current gains about 0.1 dB at tt and 0.14 dB at ss_hot (noise testbench with the reference scaled, extracted, commit abefbe8). A current rising with temperature gains little at ss_hot in this kit's corners (doc/failures.rst). The remaining shares are fixed by the specification or the board: Ld's and Ls's Q of 6 and Lg's Q of 40. The steering twins and the protection diodes still to come are budgeted at 0.1 dB and 0.05 to 0.1 dB.

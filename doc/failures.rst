@@ -200,3 +200,28 @@ Package tolerance lower after the input loop's redraw
 -----------------------------------------------------
 
 The crossings rerun on the redrawn core (make crossings, extracted, ff_cold) found K from pad_in at 0.94 with 0.9 nH in vss and 1 nH in vdd, where it had been 1.02, and S11 at -9.69 dB with 0.7 nH in vss and 0.3 nH in vdd. The larger gate capacitance and the shorter Lg leave the match more sensitive to the bond wires. No circuit change was made. The four ff_cold package cases were moved to bracket the new limits (0.8 and 0.9 nH with 1 nH in vdd, 0.5 and 0.6 nH with 0.3 nH in vdd), and the datasheet now allows 0.8 and 0.5 nH of ground inductance.
+
+Replicas off by the diffusion's stress
+--------------------------------------
+
+The mirror testbench, which gives every finger its drawn length of diffusion past the gate, found M1's current per finger 24.0% above MR's at tt and 21.1 to 28.0% over the corners (extracted geometry, ``signoff sim signoff/lna.toml mirror``), and M2's 29.7 to 40.1% above MC's. MR had one dummy on each side, so its gates saw 0.88 and 1.47 um of diffusion, while M1's fingers sit in 46-gate islands with 0.88 to 26.3 um. The kit's nfet_01v8 raises the threshold where the diffusion past the gate is short, and Magic writes neither distance, so no extracted testbench had seen it. MR now sits between 11 shorted dummies on each side and MC between 7, and the stress moves the two ratios by 0.25% and 0.03% at most.
+
+Wired noise row missed after the replica's dummies
+--------------------------------------------------
+
+The dummies made M1's row 11.8 um longer, and the gate bus, the src bus and the rails grew with it. input_loop_ohm rose from 0.989 to 1.004 ohm, the gate's capacitance to src from 39.5 to 42.7 fF, and the wired noise figure at ss_hot reached 3.513 dB against the 3.5 dB row (noise_wired testbench, extracted, ``signoff sim``, before MR was narrowed). The gate bus is now 8 um high, for 0.997 ohm, and with the higher current from the narrower MR and the stronger damper the figure is 3.26 dB.
+
+A bias proportional to temperature gains little at ss_hot
+---------------------------------------------------------
+
+A cell on vg of 24 fingers of MR's size over a res_high_po source resistor (0.35 by 20 um) fed a pfet mirror into vg, so that the core's current would rise with temperature. On the schematic its own current rose only 9% from 27 to 85 C at tt (5.73 to 6.24 uA), and the core's 1.1%. MR sits in moderate inversion, where the gate-voltage difference that the cell works on rises less than kT/q, and res_high_po itself rises 0.05% a kelvin. At ss_hot the cell carried 5.81 uA, because the slow corners also carry the resistors' high corner, 12.5% on res_high_po. A current set by any of the kit's resistors from a voltage proportional to temperature meets the same corner, so the hot corners get their gm from a higher current at every temperature instead.
+
+Current top-up through feedback fails the power row under mismatch
+------------------------------------------------------------------
+
+A copy of MR's fingers on vg fed a pfet mirror that added a third of its current back into vg, so that MR carried about 12 uA. That loop multiplies MR's own mismatch by 1/(1 - g), and the highest of the 30 samples drew 1104.6 uW against the 1100 uW row on the schematic (1070 uW with a 2/7 mirror and 17% more current). MR is drawn narrower instead, 2.29 against M1's 2.75 um for a ratio of 52.8, which adds no loop, no device and no supply current, and the extracted samples reach 1026 uW (``signoff run signoff/lna.toml``).
+
+K from the pad at 0.06 once the current rose
+--------------------------------------------
+
+With MR narrowed and the core's current 19% higher, the crossings rerun (make crossings, extracted) found K from pad_in at 0.064 at 3.0 GHz at ff_cold with the spirals' shunt capacitance at 1.5 times its estimate, against 3.34 with the reference scaled back to the old current. The locked corners held (3.68 at ff_cold, 2.92 GHz), but more gm means more negative resistance at the gate above Ls's resonance, and ff_cold, with the least loss in the spirals, has the least to spend. A stronger first damper section (73 ohm) made it worse (-2.2), as did a smaller second capacitor (150 ohm with 0.5 pF, -2.7), which moves the src resonance instead of damping it, and 40 ohm at the output did nothing for an input mode. The second section is now 200 ohm with 1.9 pF, which gives K from pad_in of 2.51 at that crossing.

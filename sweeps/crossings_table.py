@@ -318,8 +318,9 @@ def write_table(path, corners, benches, rows, lines, entries, no_package=()):
         "In the locked corners and the other crossings the package is ideal. "
         "At tt, ss_cold and ff_cold the package has 1 nH at the pad and the supply with 0.3 or 0.6 nH "
         "in vss, two more cases at tt raise vss to 1 nH and the supply to 2 nH, and four at ff_cold, "
-        "the corner with the least margin, bracket the ground inductance that K from pad_in and "
-        "the match tolerate, with 1 nH and with 0.3 nH in vdd. The last of each pair is expected to miss. "
+        "the corner with the least margin, probe the ground inductance that K from pad_in and "
+        "the match tolerate, 0.8 and 0.9 nH with 1 nH in vdd, the second placed past K's limit, "
+        "and 0.5 and 0.6 nH with 0.3 nH in vdd. "
         "The mixer load, the reference current and the enable driver are returned to the chip's vss, "
         "and the outputs are measured against it. "
         "Each testbench runs once at each crossing with fixed seeds and no mismatch." + skipped,
@@ -333,7 +334,7 @@ def write_table(path, corners, benches, rows, lines, entries, no_package=()):
         "A missed row is recorded here and does not stop ``make crossings``, "
         "while a testbench that crashes or prints no figures fails it.",
         "",
-        f"Of {len(judged)} rows over {runs} testbench runs, {met} are met and {missed} are missed. "
+        f"Of {len(judged)} rows over {runs} testbench runs, {met} are met and {missed} {'is' if missed == 1 else 'are'} missed. "
         + (f"At the package crossings, {len(left_out)} testbench {'run is' if len(left_out) == 1 else 'runs are'} "
            "left out. " if left_out else "")
         + (f"{failed} checks could not run." if failed else "Every testbench run gave its figures."),

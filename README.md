@@ -11,18 +11,18 @@ mudlark-listen is a 902 to 928 MHz low-noise amplifier hard IP for a sub-GHz IoT
                                                            +- src            |                                     (250 fF, 2 kohm)
                                                               |  \           vcas
                                                       Ls 5.14 nH  Rdamp 100 ohm + Cdamp 0.78 pF
-                                                              |   Rdamp2 300 ohm + Cdamp2 1 pF
+                                                              |   Rdamp2 200 ohm + Cdamp2 1.9 pF
                                                              vss
   bias: iref (10 uA) -> Rshift, MC cascode and MR replica -> vg --Rfeed 100 kohm-- gate
         en -> buffer -> power-down switches, start-up one-shot (Rfeed bypass, replica-referred boost of vg)
   supply: vdd --Rdec 2 ohm-- 100 pF (MOS and MIM) -- vss
 ```
 
-M1 is 88 fingers of 2.75/0.3 um at 5 uA each, mirrored from a two-finger replica (MR), and M2 is 44 fingers of 3/0.15 um. The off-chip Lg and the 50 ohm source see a real input of 50 ohm at 915 MHz, set by gm·Ls/Ctot with Ctot 402 fF as the noise model reads it at tt (Cgs, Cex and the drawn gate wiring). Cex is 18 fF, because the gate's wiring adds 39 fF of its own to src, and the sum is kept small, since a larger Ctot needs a larger Ls, whose own capacitance brings more noise from M1 and less stability. Both spirals are met5 (Ls 4 turns of 22.5 um, 329 um across, Ld 8 turns of 11 um, 365 um across, from `make spirals`), each with its shunt capacitance from Magic's met5 figures and its series loss as the kit's metal5 resistor, sized for Q 6 at 27 C and typical metal. The loss then follows the corner's sheet resistance and temperature, so Q is 4.3 at ss_hot and 9.9 at ff_cold. The tank drives the mixer through an on-chip DC block, so a mixer input returned to ground draws no current.
+M1 is 88 fingers of 2.75/0.3 um at 5.8 uA each, mirrored from a replica (MR) of two fingers of 2.29/0.3 um, so the core carries 52.8 times the 10 uA reference, and M2 is 44 fingers of 3/0.15 um. The off-chip Lg and the 50 ohm source see a real input of 50 ohm at 915 MHz, set by gm·Ls/Ctot with Ctot 409 fF as the noise model reads it at tt (Cgs, Cex and the drawn gate wiring). Cex is 18 fF, because the gate's wiring adds 43 fF of its own to src, and the sum is kept small, since a larger Ctot needs a larger Ls, whose own capacitance brings more noise from M1 and less stability. Both spirals are met5 (Ls 4 turns of 22.5 um, 329 um across, Ld 8 turns of 11 um, 365 um across, from `make spirals`), each with its shunt capacitance from Magic's met5 figures and its series loss as the kit's metal5 resistor, sized for Q 6 at 27 C and typical metal. The loss then follows the corner's sheet resistance and temperature, so Q is 4.3 at ss_hot and 9.9 at ff_cold. The tank drives the mixer through an on-chip DC block, so a mixer input returned to ground draws no current.
 
-Ls self-resonates near 3.5 GHz, and above that src is capacitive and the gate shows a negative resistance. A two-section damper on src (100 ohm with 0.78 pF for the region above 3 GHz, 300 ohm with 1 pF around the resonance, which falls to 2.8 GHz when the spiral's capacitance is 1.5 times its estimate) keeps the input lossy there, and a 20 ohm resistor between Cout and out gives the output port its own loss. Together they hold Rollett K from pad_in above 5 at every corner, so the IP is unconditionally stable on any lossless board. The core carries 100 pF of supply decoupling, damped by a 2 ohm series resistor so that it does not ring with the bond wires.
+Ls self-resonates near 3.5 GHz, and above that src is capacitive and the gate shows a negative resistance. A two-section damper on src (100 ohm with 0.78 pF for the region above 3 GHz, 200 ohm with 1.9 pF around the resonance, which falls to 2.8 GHz when the spiral's capacitance is 1.5 times its estimate) keeps the input lossy there, and a 20 ohm resistor between Cout and out gives the output port its own loss. Together they hold Rollett K from pad_in above 4.5 at every corner, so the IP is unconditionally stable on any lossless board. The core carries 100 pF of supply decoupling, damped by a 2 ohm series resistor so that it does not ring with the bond wires.
 
-A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench, schematic) a 21 kohm resistor feeds vg from VDD while five switched fingers of MR's width sink that current, so vg heads for the replica's own level instead of for VDD. The supply current peaks at 0.72 mA at the disable edge (ff_cold) and at 0.71 mA at ff_hot, and 1 us after enable the core current is within 0.31% of its final value at every corner (enable testbench, doc/img/startup.png).
+A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench, schematic) a 21 kohm resistor feeds vg from VDD while five switched fingers of MR's width sink that current, so vg heads for the replica's own level instead of for VDD. The supply current peaks at 0.81 mA at the disable edge (ff_cold) and at 0.78 mA at ff_hot, and 1 us after enable the core current is within 0.84% of its final value at every corner (ss_cold, enable testbench, doc/img/startup.png).
 
 ## Results
 
@@ -30,37 +30,38 @@ Every figure below is from the extracted core unless it is marked schematic. The
 
 | row | limit | tt | worst | at | bench |
 |---|---|---|---|---|---|
-| noise figure, 902 to 928 MHz | 3.5 dB max | 2.55 dB | 3.40 dB | ss_hot | noise |
-| noise figure with the input loop's wiring at the pad (own row) | 3.5 dB max | 2.64 dB | 3.50 dB | ss_hot | noise_wired |
-| gain, rf_in to mixer load, 915 MHz | 16 dB min | 24.8 dB | 22.4 dB | ss_hot | sparam |
-| S11, 902 to 928 MHz | -10 dB max | -14.4 dB | -12.8 dB | ss_hot | sparam |
-| Rollett K from rf_in, 10 MHz to 6 GHz | 1 min | 8.99 (1.12 GHz) | 6.30 (1.10 GHz) | ff_cold | sparam |
-| Rollett K from pad_in, 10 MHz to 6 GHz (own row) | 1 min | 7.47 (1.16 GHz) | 5.37 (1.15 GHz) | ff_cold | sparam |
+| noise figure, 902 to 928 MHz | 3.5 dB max | 2.41 dB | 3.16 dB | ss_hot | noise |
+| noise figure with the input loop's wiring at the pad (own row) | 3.5 dB max | 2.50 dB | 3.26 dB | ss_hot | noise_wired |
+| gain, rf_in to mixer load, 915 MHz | 16 dB min | 25.5 dB | 23.3 dB | ss_hot | sparam |
+| S11, 902 to 928 MHz | -10 dB max | -14.3 dB | -13.0 dB | ss_hot | sparam |
+| Rollett K from rf_in, 10 MHz to 6 GHz | 1 min | 7.97 (1.14 GHz) | 5.56 (1.14 GHz) | ff_cold | sparam |
+| Rollett K from pad_in, 10 MHz to 6 GHz (own row) | 1 min | 6.53 (1.20 GHz) | 4.55 (2.63 GHz) | ff_cold | sparam |
 | abs(Δ) from pad_in, 10 MHz to 6 GHz (own row) | 1 max | 0.9991 (10 MHz) | 0.9991 (10 MHz) | ss_cold | sparam |
-| supply power | 1100 uW max | 766 uW | | tt only | enable |
+| M1's ratio error from diffusion stress (own row) | 3% max | 0.23% | 0.25% | ss_cold | mirror |
+| supply power | 1100 uW max | 914 uW | | tt only | enable |
 | power-down supply current | 2 uA max | 0.001 uA | 0.156 uA | ff_hot | powerdown |
-| core current error 1 us after enable | 2% max | 0.25% | 0.31% | ss_hot | enable |
-| peak supply current in the enable testbench, at the disable edge (own row) | 2 mA max | 0.65 mA | 0.72 mA | ff_cold | enable |
-| transient gain, whole circuit | 16 dB min | 24.8 dB | 22.4 dB | ss_hot | function |
-| noise figure under mismatch | 3.5 dB max | | 2.69 dB | sample 6 of 30 | noise |
-| gain under mismatch | 16 dB min | | 24.4 dB | sample 6 of 30 | sparam |
-| S11 under mismatch | -10 dB max | | -13.9 dB | sample 6 of 30 | sparam |
-| supply power under mismatch | 1100 uW max | | 876 uW | sample 30 of 30 | enable |
-| DC current into the mixer's 2 kohm (own row) | 0.1 uA max | 2.8e-8 uA | 5.9e-8 uA | ss_hot | enable |
-| noise figure at typical (stretch) | 2.5 dB max | 2.55 dB (missed) | | tt only | noise |
-| input 1 dB compression (stretch) | -28 dBm min | -7.3 dBm | | tt only | p1db |
-| model noise figure against .noise, 915 MHz | 0.5 dB max | 0.003 dB | 0.008 dB | ff_hot | model |
-| gate-source capacitance read by the model (own row) | 385 to 450 fF | 402 fF | 390 fF | ff_hot | model |
+| core current error 1 us after enable | 2% max | 0.16% | 0.84% | ss_cold | enable |
+| peak supply current in the enable testbench, at the disable edge (own row) | 2 mA max | 0.73 mA | 0.81 mA | ff_cold | enable |
+| transient gain, whole circuit | 16 dB min | 25.5 dB | 23.3 dB | ss_hot | function |
+| noise figure under mismatch | 3.5 dB max | | 2.59 dB | sample 18 of 30 | noise |
+| gain under mismatch | 16 dB min | | 25.0 dB | sample 18 of 30 | sparam |
+| S11 under mismatch | -10 dB max | | -13.7 dB | sample 18 of 30 | sparam |
+| supply power under mismatch | 1100 uW max | | 1026 uW | sample 25 of 30 | enable |
+| DC current into the mixer's 2 kohm (own row) | 0.1 uA max | 2.9e-8 uA | 6.2e-8 uA | ss_hot | enable |
+| noise figure at typical (stretch) | 2.5 dB max | 2.41 dB | | tt only | noise |
+| input 1 dB compression (stretch) | -28 dBm min | -8.6 dBm | | tt only | p1db |
+| model noise figure against .noise, 915 MHz | 0.5 dB max | 0.002 dB | 0.005 dB | ff_hot | model |
+| gate-source capacitance read by the model (own row) | 385 to 450 fF | 409 fF | 397 fF | ff_hot | model |
 
-The rows marked as the project's own are not in the specification. The wired noise row repeats the noise testbench with the input loop's metal resistance (input_loop_ohm, 0.989 ohm as `make layout` prints it) as a resistor between Lg and pad_in, since the extraction holds no resistance. There an ohm costs about 1.8 to 1.9 times what it costs at M1's gates, so that figure is an upper bound on silicon's, and the noise testbench's own figure a lower one. The stretch noise row at typical is missed by 0.05 dB since the input loop's redraw, which moved the noise figure up by 0.07 dB at tt and 0.06 dB at ss_hot (doc/failures.rst). The peak supply current row exists because a capless supply regulator must absorb the start-up surge. The ctot row holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The two stability rows from pad_in judge the IP alone: K does not change under a lossless embedding, so K from pad_in is what the IP promises on any board, while the locked row from rf_in also counts the board inductor's loss. abs(Δ) peaks near 10 MHz, where the two-port is almost lossless and abs(Δ) sits within 0.001 of 1. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the board and package figures, the noise model, a receiver budget and the area.
+The rows marked as the project's own are not in the specification. The wired noise row repeats the noise testbench with the input loop's metal resistance (input_loop_ohm, 0.997 ohm as `make layout` prints it) as a resistor between Lg and pad_in, since the extraction holds no resistance. There an ohm costs about 1.8 to 1.9 times what it costs at M1's gates, so that figure is an upper bound on silicon's, and the noise testbench's own figure a lower one. The stretch noise row at typical is met since the core's current was raised by 19% (2.41 against 2.55 dB, doc/design_review.rst). The mirror row holds the part of M1's mirror ratio that the diffusion's stress moves, which no extracted testbench sees (see Diffusion stress below). The peak supply current row exists because a capless supply regulator must absorb the start-up surge. The ctot row holds the input's gate-source capacitance (the Ctot of gm·Ls/Ctot) near its design value. The two stability rows from pad_in judge the IP alone: K does not change under a lossless embedding, so K from pad_in is what the IP promises on any board, while the locked row from rf_in also counts the board inductor's loss. abs(Δ) peaks near 10 MHz, where the two-port is almost lossless and abs(Δ) sits within 0.001 of 1. The datasheet (doc/datasheet.rst) gives every figure with its minimum and maximum, the mismatch spread, the compression and M2's stress limit, the board and package figures, the noise model, a receiver budget and the area.
 
 ### Board inductor, spiral loss and package
 
 Lg is a real part in every testbench (benches/board.sp): a wire-wound 0402 chip inductor, whose 0.16 pF of winding capacitance self-resonates it near 2.2 GHz, with its nominal lowered to 31.2 nH so that it acts as the tuned 37.3 nH at 915 MHz, and its series loss set for Q 40 there. Lg was 39.5 nH until the input loop's redraw added capacitance at the gate and moved the input's resonance down to 895 MHz. The model reads its capacitance like the other application elements. The spirals' series loss is the kit's metal5 resistor (circuits/spiral.sp), and the sparam testbench prints it at each corner: Ls reads 4.92 ohm at tt, 4.40 at ss_cold, 6.93 at ss_hot, 2.98 at ff_cold and 4.69 at ff_hot, as sizing/spirals.txt computes from the kit's files.
 
-At the eleven crossings of `make crossings` without the package (process, supply, temperature and passives combined as the locked corners do not, and both spirals' shunt capacitance at 1.5 and 0.67 times its estimate) every locked row holds, with K from pad_in at least 3.45 (ff_cold with 1.5 times the capacitance, 2.74 GHz), S11 at most -11.95 dB (ss_hot with 0.67 times), and gain at least 19.3 dB and the noise figure at most 3.47 dB (ss_hot with 1.5 times). Only the stretch noise row misses there, at 2.53 and 2.60 dB at tt with 0.67 and 1.5 times the capacitance.
+At the eleven crossings of `make crossings` without the package (process, supply, temperature and passives combined as the locked corners do not, and both spirals' shunt capacitance at 1.5 and 0.67 times its estimate) every row holds, the stretch noise row included, with K from pad_in at least 2.51 (ff_cold with 1.5 times the capacitance, 2.85 GHz), S11 at most -12.10 dB (ss_hot with 0.67 times), gain at least 20.2 dB and the noise figure at most 3.23 dB (ss_hot with 1.5 times).
 
-`make crossings` also runs the amplifier with bond wires: 1 nH in series with pad_in, 1 nH in vdd and 0.3 or 0.6 nH in vss (a downbond) at tt, ss_cold and ff_cold, at tt with 1 nH in vss or 2 nH in vdd, and at ff_cold with 0.8 and 0.9 nH in vss and 1 nH in vdd, or 0.5 and 0.6 nH in vss and 0.3 nH in vdd, with the mixer load and the second port returned to the chip's vss. With 1 nH in vdd and up to 0.6 nH in vss every row holds at the three corners, with K from pad_in at least 1.74 (ff_cold, 412 MHz, where the decoupling rings with the bond wires), S11 at most -12.1 dB and the noise figure at most 0.03 dB above the ideal package's. ff_cold has the least margin. With 1 nH in vdd, K from pad_in is 1.14 at 0.8 nH in vss and 0.94 at 0.9 nH, and with 0.3 nH in vdd S11 is -10.04 dB at 0.5 nH and -9.82 dB at 0.6 nH, so the datasheet allows 0.8 and 0.5 nH of ground inductance, down from 0.9 and 0.7 nH before the input loop's redraw. The two cases past those limits are the only misses of the 408 rows in doc/crossings.rst, beside the stretch noise row at the six tt crossings (2.53 to 2.60 dB against 2.5 dB), which gates nothing. The datasheet's package table gives each case.
+`make crossings` also runs the amplifier with bond wires: 1 nH in series with pad_in, 1 nH in vdd and 0.3 or 0.6 nH in vss (a downbond) at tt, ss_cold and ff_cold, at tt with 1 nH in vss or 2 nH in vdd, and at ff_cold with 0.8 and 0.9 nH in vss and 1 nH in vdd, or 0.5 and 0.6 nH in vss and 0.3 nH in vdd, with the mixer load and the second port returned to the chip's vss. With 1 nH in vdd and up to 0.6 nH in vss every row holds at the three corners, with K from pad_in at least 1.63 (ff_cold, 412 MHz, where the decoupling rings with the bond wires), S11 at most -12.9 dB and the noise figure at most 0.03 dB above the ideal package's. ff_cold has the least margin. With 1 nH in vdd, K from pad_in is 1.05 at 0.8 nH in vss and 0.85 at 0.9 nH, and with 0.3 nH in vdd S11 is -10.33 dB at 0.5 nH and -10.09 dB at 0.6 nH, so the datasheet allows 0.8 and 0.6 nH of ground inductance. The 0.9 nH case, placed past K's limit, is the only miss of the 408 rows in doc/crossings.rst. The datasheet's package table gives each case.
 
 ### From schematic to extracted
 
@@ -84,37 +85,38 @@ Shares of the added noise at 915 MHz from the noise testbench, grouped by the ne
 
 | contributor | tt | ss_hot |
 |---|---|---|
-| M1 | 43.1% | 41.1% |
-| load (Ld, Rdq, Rout, mixer) | 19.6% | 23.8% |
-| Lg | 14.1% | 11.3% |
-| M2 | 11.7% | 13.3% |
-| Ls | 5.8% | 6.0% |
-| src damper, both sections | 4.6% | 3.8% |
-| Rfeed | 1.0% | 0.7% |
-| rest of the bias | 0.09% | 0.07% |
+| M1 | 43.3% | 42.2% |
+| load (Ld, Rdq, Rout, mixer) | 17.4% | 21.1% |
+| Lg | 15.2% | 12.5% |
+| M2 | 10.2% | 11.7% |
+| src damper, both sections | 6.6% | 5.2% |
+| Ls | 6.1% | 6.5% |
+| Rfeed | 1.1% | 0.8% |
+| rest of the bias | 0.08% | 0.07% |
 
-In the wired noise testbench the input loop's 0.989 ohm takes 2.5% of the added noise at tt and 2.0% at ss_hot.
+Most of the load's share is Ld's own loss: at ss_hot Ld's 32.6 ohm acts as 582 ohm across the tank, 71% of its conductance, against 21% for the mixer's 2 kohm and 8% for Rdq (hand calculation). In the wired noise testbench the input loop's 0.997 ohm takes 2.7% of the added noise at tt and 2.2% at ss_hot.
 
 ### Noise model
 
-The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.003 dB at tt and 0.008 dB at worst (ff_hot). The model leaves out the rest of the bias (0.09% of the added noise at tt). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.48 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
+The noise model (model/) solves the amplifier as a nodal network with M1's drain and induced gate noise, M2's drain noise and every resistor's thermal noise. Its core elements come from runs of the extracted core with one port driven at a time, and M1's and M2's noise from two .noise runs of the same netlist from 25 and 100 ohm sources, all at the corner being judged (benches/model_ports.sp and benches/model_noise.sp, run by model/bench.py as the model testbench). Its noise figure at 915 MHz is then compared with the noise testbench's measurement of the same netlist at 50 ohm. The error is 0.002 dB at tt and 0.005 dB at worst (ff_hot). The model leaves out the rest of the bias (0.09% of the added noise at tt). `make model` writes each corner's parameters and a Touchstone file with the noise parameters to build/model, and `make friis MIXER_NF=12 MIXER_GAIN=8` prints a receiver budget (5.01 dB at tt for that mixer). numpy, scipy and scikit-rf are pinned in requirements.txt.
 
 ![Gain and S11 over the corners](doc/img/gain_s11.png)
 ![Noise figure over the corners](doc/img/noise_figure.png)
 ![Start-up over the corners](doc/img/startup.png)
 ![Compression and M2's stress at tt](doc/img/compression.png)
+![Bias against temperature at tt](doc/img/bias_temperature.png)
 
-The curves come from `make plots` on the extracted core, and the noise figure's dashed curves are the model's.
+The curves come from `make plots` on the extracted core, and the noise figure's dashed curves are the model's. The temperature curve is the enable testbench at tt, swept from -40 to 85 C with `signoff sim --at temp=`.
 
 ## Layout
 
 ![lna_core layout](doc/img/lna_core_layout.png)
 
-The drawn core (lna_core) holds every device of lna_input, lna_cascode, lna_load, lna_bias and lna_decap in 39,039 um² (lna_core.area_um2 from `signoff run signoff/lna_core.toml`). Ls, Ld, Lg and the pad stay outside, and src and tank are pins for the spirals. M1's 88 fingers and MR's two share one row with MR at the centre and dummies at both ends, and M2 and MC share the row above in the same way. Cin's bottom plate (metal3) is on the pad side. The decoupling fills the right-hand side, ten rows of MOS fingers with a MIM above them, fed through Rdec from a VDD bar beside the core's VSS spine. A VSS tap ring surrounds the core and the decoupling, and every n-well is tied to VDD. `make layout` runs layout/lna_core.py (gdstk), which writes build/gds/lna_core.gds, and `make layout-image` renders the picture above from it with KLayout.
+The drawn core (lna_core) holds every device of lna_input, lna_cascode, lna_load, lna_bias and lna_decap in 42,136 um² (lna_core.area_um2 from `signoff run signoff/lna_core.toml`). Ls, Ld, Lg and the pad stay outside, and src and tank are pins for the spirals. M1's 88 fingers and MR's two share one row with MR at the centre between 11 shorted dummies on each side and dummies at both ends, and M2 and MC share the row above in the same way, with 7 dummies each side of MC. Cin's bottom plate (metal3) is on the pad side. The decoupling fills the right-hand side, ten rows of MOS fingers with a MIM above them, fed through Rdec from a VDD bar beside the core's VSS spine. A VSS tap ring surrounds the core and the decoupling, and every n-well is tied to VDD. `make layout` runs layout/lna_core.py (gdstk), which writes build/gds/lna_core.gds, and `make layout-image` renders the picture above from it with KLayout.
 
 ### Input loop
 
-The input loop is drawn for low resistance, since Magic extracts capacitance only and nfet_01v8 has no gate resistance, so no extracted testbench would see it. Cin's top plates feed the left end of a 7 um metal3 and metal4 gate bus under M1, which feeds the lower gate bar along its whole length, and rails up both ends of the row feed the upper bar. Each bar starts 0.075 um from the diffusion and carries seven rows of poly contacts. The upper bar is strapped in metal1 alone, because metal2 and metal3 over it coupled 8 fF from the gate to the x bridges. M1's sources are gathered in metal3 to metal5 over the lower part of the row and taken at the middle down a 14 um metal5 strap to the src pin, and the drains leave by a metal2 plate over the upper part and two metal4 bridges an island over the upper bar to M2. Cex sits under the ring beside the src strap, and Rfeed and its bypass switches sit under the ring at the gate bus's fed end, so the gate never enters the bias channel. Ls lands on two metal5 plates below M1's centre, src and vss 1.6 um apart, and the vss plate, the core's vss pin, runs to the decoupling's metal4 through a via4 array.
+The input loop is drawn for low resistance, since Magic extracts capacitance only and nfet_01v8 has no gate resistance, so no extracted testbench would see it. Cin's top plates feed the left end of an 8 um metal3 and metal4 gate bus under M1, which feeds the lower gate bar along its whole length, and rails up both ends of the row feed the upper bar. Each bar starts 0.075 um from the diffusion and carries seven rows of poly contacts. The upper bar is strapped in metal1 alone, because metal2 and metal3 over it coupled 8 fF from the gate to the x bridges. M1's sources are gathered in metal3 to metal5 over the lower part of the row and taken at the middle down a 14 um metal5 strap to the src pin, and the drains leave by a metal2 plate over the upper part and two metal4 bridges an island over the upper bar to M2. Cex sits under the ring beside the src strap, and Rfeed and its bypass switches sit under the ring at the gate bus's fed end, so the gate never enters the bias channel. Ls lands on two metal5 plates below M1's centre, src and vss 1.6 um apart, and the vss plate, the core's vss pin, runs to the decoupling's metal4 through a via4 array.
 
 `make layout` prints the resistance of each segment of the loop from the drawn shapes, with the sheet and contact resistances that it reads from Magic's tech file in the kit, and writes their sum to build/gds/lna_core_wiring.spice for the wired noise testbench. A strip loaded evenly and fed from one end counts a third of its end-to-end resistance, and one fed from both ends or the middle a twelfth. Cuts are counted as drawn. Each finger end reaches the poly contacts of its own slice of the bar, one finger pitch wide, through the poly between the diffusion and the bar and between the contact rows.
 
@@ -122,15 +124,15 @@ The input loop is drawn for low resistance, since Magic extracts capacitance onl
 |---|---|
 | pad route, Cin's bottom plate from the pad along its left edge | 0.016 |
 | Cin's top plates from their right edge, and their contacts | 0.016 |
-| Cin to the gate bus, metal4 | 0.020 |
-| gate bus, rails and bar straps, the two bars in parallel | 0.073 |
+| Cin to the gate bus, metal4 | 0.018 |
+| gate bus, rails and bar straps, the two bars in parallel | 0.075 |
 | finger ends, neck and seven rows of poly contacts, both ends in parallel | 0.286 |
 | gate poly, 88 fingers of 2.75 um contacted at both ends | 0.418 |
 | src strips, metal1 and their via1 and via2 | 0.057 |
-| src bus over the row, metal3 to metal5, gathered at the middle | 0.068 |
-| src strap down to Ls's pin, metal5 | 0.033 |
+| src bus over the row, metal3 to metal5, gathered at the middle | 0.074 |
+| src strap down to Ls's pin, metal5 | 0.036 |
 | Ls's return to the vss pin, metal5 | 0.002 |
-| input_loop_ohm | 0.989 |
+| input_loop_ohm | 0.997 |
 
 The gate poly worked by hand: poly is 48.2 ohm a square in Magic's tech file, so a finger of 2.75 by 0.3 um is 442 ohm end to end and 36.8 ohm contacted at both ends, and the 88 fingers in parallel give 0.418 ohm, as printed.
 
@@ -138,11 +140,17 @@ The RF returns each have their own path to the vss pin, from the same function:
 
 | return | ohm |
 |---|---|
-| Ctune's bottom plate, metal3 to the spine, then the decoupling's metal4 and the vss plate | 0.72 |
-| Cdamp and Cdamp2's bottom plate, the same way | 0.33 |
-| the decoupling, via4 and the vss plate | 0.29 |
-| the damper's src heads to Ls's pin, metal5 | 0.75 |
+| Ctune's bottom plate, metal3 to the spine, then the decoupling's metal4 and the vss plate | 0.78 |
+| Cdamp and Cdamp2's bottom plate, the same way | 0.35 |
+| the decoupling, via4 and the vss plate | 0.31 |
+| the damper's src heads to Ls's pin, metal5 | 0.86 |
 | Cex's bottom plate to Ls's pin, metal5 | 0.62 |
+
+### Diffusion stress and the bias
+
+The kit's nfet_01v8 models the stress of the diffusion past each gate through the instance parameters sa and sb, and Magic's extraction writes neither, so no extracted testbench sees it. The mirror testbench (benches/mirror.sp) does. `make layout` writes every finger of M1, MR, M2 and MC with its drawn sa and sb to build/gds/lna_core_diffusion.spice, and the testbench compares each array's current per micrometre of width with its replica's, at the 10 uA reference and with every drain at 0.35 V, once with that diffusion and once without it, as the extraction sees it. M1's fingers lie in two islands of 46 gates, with 0.88 to 26.3 um of diffusion past each gate. With one dummy each side of MR, as first drawn, M1's ratio was 24.0% high at tt. MR now sits between 11 shorted dummies on each side and MC between 7, so their diffusion reaches as far past the gate as the average finger's, and the stress moves M1's ratio by 0.21 to 0.25% and M2's by at most 0.03% over the corners (mirror_m1 row, 3%).
+
+MR's fingers are 2.29 um wide against M1's 2.75 um, so M1 carries 52.8 times the reference, 19% more than matched fingers would, which took the noise figure at ss_hot from 3.41 to 3.13 dB and M1's gm there from 7.00 to 8.13 mS (model), before the damper's second section was strengthened for stability (3.16 dB with it, doc/design_review.rst). Both widths lie in one bin of the kit's model, and the ratio per micrometre moves from 0.98 (ff_hot) to 1.04 (ss_cold) over the corners, which the extracted testbenches include. The current is capped by the power row under mismatch (1026 uW at most over 30 samples). The reference is flat with temperature, and the core's current falls 3.7% from -40 to 85 C at tt (bias_temperature.png). A current rising with temperature was tried and gains about 1% at ss_hot, because the kit's resistors sit at their high corner there, and a top-up fed back from vg failed the power row under mismatch (doc/failures.rst).
 
 ## Pins
 
@@ -170,7 +178,7 @@ Other targets: `make gmid` builds the gm/ID, fT, capacitance and noise tables of
 
 ## Sign-off
 
-signoff is a required tool, and its last line decides: only SIGNOFF PASS is signed off. signoff/lna_core.toml (kind analog) signs off the drawn core: DRC in Magic and KLayout, LVS in Magic and netgen, extraction, the powerdown row on the core alone and the replica gate fault. It prints SIGNOFF PASS. signoff/lna.toml (kind models) runs every testbench of the whole amplifier on the extracted core and the two circuit faults. It prints SIGNOFF OPEN while any row, part or fault is listed in signoff/pending. Beside the specification's rows it holds the project's own: the wired noise figure, K and abs(Δ) from pad_in, the peak supply current, the DC current into the mixer and the model's gate-source capacitance. On that list today is the Cex fault's entry aimed at the s11 row, which that row does not catch after three Cex sizes (see doc/failures.rst). The same patch fails the ctot row (fault_cex_tenth_ctot).
+signoff is a required tool, and its last line decides: only SIGNOFF PASS is signed off. signoff/lna_core.toml (kind analog) signs off the drawn core: DRC in Magic and KLayout, LVS in Magic and netgen, extraction, the powerdown row on the core alone and the replica gate fault. It prints SIGNOFF PASS. signoff/lna.toml (kind models) runs every testbench of the whole amplifier on the extracted core and the two circuit faults. It prints SIGNOFF OPEN while any row, part or fault is listed in signoff/pending. Beside the specification's rows it holds the project's own: the wired noise figure, K and abs(Δ) from pad_in, the mirror ratio's error from diffusion stress, the peak supply current, the DC current into the mixer and the model's gate-source capacitance. On that list today is the Cex fault's entry aimed at the s11 row, which that row does not catch after three Cex sizes (see doc/failures.rst). The same patch fails the ctot row (fault_cex_tenth_ctot).
 
 ## Layout of the tree
 
