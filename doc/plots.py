@@ -49,6 +49,16 @@ def shade_band(axis):
     axis.axvspan(*BAND, color="0.9")
 
 
+def finish_twin(figure, left_axis, right_axis, title, legend_place, name):
+    """Title, grid and one legend for both axes of a figure with a second y axis, then save it."""
+    left_axis.set_title(title, fontsize=10)
+    left_axis.grid(True, alpha=0.3)
+    lines = left_axis.get_lines() + right_axis.get_lines()
+    left_axis.legend(lines, [line.get_label() for line in lines], fontsize=8, loc=legend_place)
+    figure.tight_layout()
+    save(figure, name)
+
+
 def sparam_figure():
     figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for corner in CORNERS:
@@ -124,12 +134,8 @@ def compression_figure():
     gain_axis.set_xlabel("available input power (dBm), 915 MHz")
     gain_axis.set_ylabel("gain, rf_in to out (dB)", color="C0")
     vds_axis.set_ylabel("M2 peak drain-source voltage (V)", color="C3")
-    gain_axis.set_title("Compression and M2 stress at tt, extracted", fontsize=10)
-    gain_axis.grid(True, alpha=0.3)
-    lines = gain_axis.get_lines() + vds_axis.get_lines()
-    gain_axis.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="center left")
-    figure.tight_layout()
-    save(figure, "compression.png")
+    finish_twin(figure, gain_axis, vds_axis, "Compression and M2 stress at tt, extracted", "center left",
+                "compression.png")
 
 
 def logged(folder, name):
@@ -154,12 +160,8 @@ def temperature_figure():
     current_axis.set_xlabel("temperature (C)")
     current_axis.set_ylabel("supply current, enabled (uA)", color="C0")
     gate_axis.set_ylabel("M1 gate (V)", color="C3")
-    current_axis.set_title("Bias against temperature at tt, 1.8 V, extracted", fontsize=10)
-    current_axis.grid(True, alpha=0.3)
-    lines = current_axis.get_lines() + gate_axis.get_lines()
-    current_axis.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="lower left")
-    figure.tight_layout()
-    save(figure, "bias_temperature.png")
+    finish_twin(figure, current_axis, gate_axis, "Bias against temperature at tt, 1.8 V, extracted", "lower left",
+                "bias_temperature.png")
 
 
 def main():
