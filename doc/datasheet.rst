@@ -77,10 +77,10 @@ Operating conditions
      -
    * - Reference current (iref)
      - 10 uA
-     - from its own supply. The pin sits at 1.03 to 1.21 V, 1.12 V at tt (extracted, enable testbench)
+     - from its own supply. The pin sits at 1.03 to 1.21 V, 1.12 V at tt (extracted, enable testbench). The start-up figures are for a reference with no capacitance on iref. Capacitance there slows the start-up, because in power-down the pin is held at vss and the reference must first recharge it, and with 1 pF on iref the current is not within 2% of its final value 1 us after enable at ss_cold.
    * - Enable (en)
      - 0 V or vdd
-     - CMOS levels. The transient testbenches switch it between the rails through 1 kohm with 1 ns edges, and levels between the rails were not simulated.
+     - CMOS levels. The transient testbenches switch it between the rails through 1 kohm with 1 ns edges, and levels between the rails were not simulated. en is raised after vdd has reached its level. With en held high while vdd ramps up in 1 us, the current is not within 2% of its final value 1 us after the ramp at ss_cold.
    * - Ground inductance (vss), with 1 nH at the pad
      - 0.8 nH at most with 1 nH in vdd, 0.6 nH at most with 0.3 nH in vdd
      - see Package
@@ -295,14 +295,14 @@ Minimum and maximum are over the five corners, and the corner is named beside ea
      - uA
      - extracted
      - powerdown testbench, powerdown row
-   * - Start-up, enable to supply current within 2%
+   * - Start-up, enable to supply current within 2%, with no capacitance on iref and en raised after vdd
      - 356 (ff_cold)
      - 485
      - 647 (ss_hot)
      - ns
      - extracted
      - enable testbench, settle_ns
-   * - Core current error 1 us after enable
+   * - Core current error 1 us after enable, with no capacitance on iref and en raised after vdd
      - 0.06 (ff_cold)
      - 0.14
      - 0.87 (ss_cold)

@@ -274,6 +274,12 @@ Results are from the extracted core, from ``signoff run signoff/lna.toml`` and `
      - ``make layout`` computes each diode's series resistance from its drawn geometry (well and diffusion from stripe to tap, contacts), 21.4 ohm for the lower diode and 9.0 ohm for the upper, and takes the device card's 981 and 600 ohm·um² over the area, 61.5 and 37.6 ohm, as the larger. It writes both with the diodes' size to build/gds/lna_core_wiring.spice. The noise_wired testbench measures each diode's capacitance at its bias from a copy of the diode alone, and puts the resistance at the pad as its equivalent shunt, (1 + x²)/(ωC·x) with x = ωCR, beside input_loop_ohm.
      - noise_wired testbench and nf_wired row at every corner.
      - Done. The diodes' shunts read 745 kohm (lower) and 3.37 Mohm (upper) at tt, and 524 kohm and 2.79 Mohm at ss_hot, with the diodes at 25.7 and 15.4 fF at tt and 30.6 and 17.0 fF at ss_hot. They take 0.25% of the added noise at tt and 0.29% at ss_hot, and cost 0.005 dB of the wired figure at tt and 0.025 dB at ss_hot against the same testbench with 1 mohm in each diode (2.490 and 3.255 dB, ``signoff sim``). The wired figure is 2.495 dB at tt and 3.280 dB at ss_hot, the nf_wired row's worst.
+   * - DR-44
+     - low
+     - The start-up figures held only with no capacitance on iref and en raised after vdd, and no document said so.
+     - The datasheet and README state both conditions.
+     - enable testbench's iref and en sources, read.
+     - Stated.
 
 No limit was eased in any of these fixes.
 
