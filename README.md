@@ -25,7 +25,7 @@ Ls self-resonates near 3.5 GHz, and above that src is capacitive and the gate sh
 
 The pad is protected by two of the kit's junction diodes (lna_esd): diode_pw2nd_05v5 from vss to the pad and diode_pd2nw_05v5 from the pad to vdd, each ten narrow stripes with 115.8 um of junction, sized for the 1.33 A peak of a 2 kV human-body-model pulse at half the current per micrometre of a published 2 kV diode (sized by hand calculation, not tested). The IP holds no clamp between VDD and VSS, so the chip's pad ring must provide it. The bond pad, its landing and the diodes put 117.3 fF on the pad at tt and at most 123.7 fF (ss_hot, pad testbench), within the 150 fF that the match allows, and Lg was retuned for them. The datasheet's Input protection section gives the sizing, the capacitance and what was not analysed.
 
-A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench, schematic) a 21 kohm resistor feeds vg from VDD while five switched fingers of MR's width sink that current, so vg heads for the replica's own level instead of for VDD. The supply current peaks at 0.83 mA at the disable edge (ff_cold) and at 0.80 mA at ff_hot, and 1 us after enable the core current is within 0.87% of its final value at every corner (ss_cold, enable testbench, doc/img/startup.png). This holds with no capacitance on iref and with en raised after vdd has reached its level, and the datasheet's Operating conditions give what either departure costs.
+A start-up one-shot bypasses Rfeed for about 480 ns after enable. For the first 190 ns of it at tt (oneshot testbench, schematic) a 21 kohm resistor feeds vg from VDD while five switched fingers of MR's width sink that current, so vg heads for the replica's own level instead of for VDD. The supply current peaks at 0.83 mA at the disable edge (ff_cold) and at 0.80 mA at ff_hot, and 1 us after enable the core current is within 0.87% of its final value at every corner (ss_cold, enable testbench, extracted, doc/img/startup.png). This holds with no capacitance on iref and with en raised after vdd has reached its level, and the datasheet's Operating conditions say how either departure misses the 2% row.
 
 ## Results
 
